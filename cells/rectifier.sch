@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rectifier.sch  subthreshold rectifier and its replica} 0 -420 0 0 0.5 0.5 {}
+T {ports} -420 -320 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -280 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -250 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=in}
+C {ipin.sym} -400 -190 0 0 {name=p4 lab=vo}
+C {opin.sym} -400 -160 0 0 {name=p5 lab=s1}
+C {opin.sym} -400 -130 0 0 {name=p6 lab=s2}
+C {ipin.sym} -400 -100 0 0 {name=p7 lab=nbias}
+
+T {rectifier} 0 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.5 W=85 nf=17 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=s1}
+C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
+T {17 fingers of 5/0.5: W1/W2 = 8.5 cancels the Bessel term at 400 mV} 60 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MT1 L=3 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 0 {name=l5 lab=s1}
+C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=nbias}
+C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -60 0 0 {name=l8 lab=vss}
+T {1 uA tail, strong inversion for matching} 60 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 80 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 50 0 0 {name=l9 lab=s1}
+C {lab_pin.sym} 0 110 0 0 {name=l10 lab=vss}
+T {1.5 pF hold: 7 mV ripple at 100 MHz, 39 ns final approach} 40 80 0 0 0.2 0.2 {}
+
+T {replica} 500 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=M2 L=0.5 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 480 -200 0 0 {name=l12 lab=vo}
+C {lab_pin.sym} 520 -170 0 0 {name=l13 lab=s2}
+C {lab_pin.sym} 520 -200 0 0 {name=l14 lab=vss}
+T {2 fingers of 5/0.5: IC about 0.1 at 1 uA} 560 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MT2 L=3 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -90 0 0 {name=l15 lab=s2}
+C {lab_pin.sym} 480 -60 0 0 {name=l16 lab=nbias}
+C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 520 -60 0 0 {name=l18 lab=vss}
+T {equal tail} 560 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 80 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 50 0 0 {name=l19 lab=s2}
+C {lab_pin.sym} 500 110 0 0 {name=l20 lab=vss}
+T {0.1 pF: second loop pole kept near 25 MHz} 540 80 0 0 0.2 0.2 {}
