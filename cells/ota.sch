@@ -31,17 +31,17 @@ C {lab_pin.sym} 380 -180 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -150 0 0 {name=l11 lab=stage}
 C {lab_pin.sym} 420 -180 0 0 {name=l12 lab=vdd}
 T {lvt, weak inversion: tail headroom at slow; 100 um2 for offset} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MLOADD L=8 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MLOADD L=4 W=16 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 0 {name=l13 lab=mirror}
 C {lab_pin.sym} -20 -20 0 0 {name=l14 lab=mirror}
 C {lab_pin.sym} 20 10 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -20 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -20 0 0 {name=MLOAD L=8 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -20 0 0 {name=MLOAD L=4 W=16 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -50 0 0 {name=l17 lab=stage}
 C {lab_pin.sym} 380 -20 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 420 10 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 420 -20 0 0 {name=l20 lab=vss}
-T {L = 8 for output resistance and mirror matching} 60 30 0 0 0.2 0.2 {}
+T {moderate inversion: mirror node near the stage node} 60 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -20 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -50 0 0 {name=l21 lab=stage}
 C {lab_pin.sym} 600 10 0 0 {name=l22 lab=vss}

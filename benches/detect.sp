@@ -1,0 +1,32 @@
+peaksense detect bench
+* ------------------------------------------------------------------------------
+* detect.sp  detection error at one carrier
+* ------------------------------------------------------------------------------
+
+.include spice/peaksense.spice
+.include benches/harness.sp
+
+* RF source: 50 ohm behind the 2 pF coupling capacitor
+* The gain makes up for the coupling divider, which grows with frequency.
+.param gain = {1.055 + 0.0145*freq/1e9}
+vrf   rf 0 sin(0 {amp*gain} {freq})
+rsrc  rf rfs 50
+xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* start near steady state
+.ic v(xdut.s1)={amp-0.1} v(xdut.s2)={amp-0.1} v(xdut.vo)={amp+0.5}
+
+.control
+set num_threads=1
+save in outp outn
+tran 2p 400n 0 2p
+meas tran pin_max max v(in) from=300n to=400n
+meas tran pin_avg avg v(in) from=300n to=400n
+let vdiff = v(outp) - v(outn)
+meas tran out_avg avg vdiff from=300n to=400n
+let amp_pin = pin_max - pin_avg
+let error_pct = 100 * (out_avg - amp_pin) / amp_pin
+print amp_pin out_avg
+print error_pct
+.endc
+.end

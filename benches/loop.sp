@@ -1,0 +1,63 @@
+peaksense loop bench
+* ------------------------------------------------------------------------------
+* loop.sp  rectifier loop gain by injection at VO
+* ------------------------------------------------------------------------------
+
+.include spice/peaksense.spice
+
+vsup  vdd 0 {vdd}
+iref  0 ibias 2u
+rref  ibias 0 100meg
+ven   en_src 0 {vdd}
+ren   en_src en 1k
+
+* The detector is built from its leaves as in the top level, with a series
+* source between the OTA output and the replica gate. The OTA side (vo) has
+* the level shifter's low source impedance, the far side (vx) only gates.
+xbias  vdd 0 en ibias in vb vdc nbias pbias bias
+xrect  vdd 0 in vx s1 s2 nbias rectifier
+xota   vdd 0 s1 s2 vo pbias ota
+xfol   vdd 0 vx vdc outp outn nbias followers
+xwbias 0 ibias in vb vdc nbias pbias wires_bias
+xwrect 0 in vx s1 s2 wires_rectifier
+xwota  0 s1 s2 vo wires_ota
+xwfol  0 vx vdc outp outn wires_followers
+vinj   vx vo dc 0 ac 1
+
+xswp  outp vdd sampp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn  outn vdd sampn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcsp  sampp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcsn  sampn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* DC-equivalent input: the gate offset that raises M1's mean current as a
+* tone of amplitude amp does, A - n*UT*ln(sqrt(2*pi*A/(n*UT))) with n*UT = 35 mV.
+* A first operating point with the source open finds VB.
+.param rs    = 1e12
+.param vin0  = 0.5
+.param shift = {amp - 0.0175 * ln(6.2832 * amp / 0.035)}
+vin   rfx 0 {vin0}
+vsh   shift 0 {shift}
+rsrc  rfx in {rs}
+
+.control
+set num_threads=1
+op
+let vin_new = v(vb) + v(shift)
+alterparam vin0 = $&vin_new
+alterparam rs = 50
+reset
+
+ac dec 20 10 1g
+let gain_loop = -v(vo) / v(vx)
+let gain_db = db(gain_loop)
+let phase_deg = 180 / pi * cph(gain_loop)
+meas ac f_unity when gain_db = 0 fall = 1
+meas ac phase_unity find phase_deg at = f_unity
+let pm_deg = 180 + phase_unity
+let ota_gain = v(vo) / (v(s1) - v(s2))
+let ota_gain_db = db(ota_gain[0])
+print f_unity
+print pm_deg
+print ota_gain_db
+.endc
+.end

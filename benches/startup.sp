@@ -1,0 +1,56 @@
+peaksense startup bench
+* ------------------------------------------------------------------------------
+* startup.sp  enable to settled output, VO started at each rail
+* ------------------------------------------------------------------------------
+
+.include spice/peaksense.spice
+
+vsup  vdd_src 0 {vdd}
+rsup  vdd_src vdd 1
+iref  0 ibias 2u
+rref  ibias 0 100meg
+
+* enable rises at 100 ns through 1 k with a 1 ns edge
+ven   en_src 0 pwl(0 0 100n 0 101n {vdd})
+ren   en_src en 1k
+
+xdut  vdd 0 en ibias in outp outn peaksense
+
+xswp  outp vdd sampp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn  outn vdd sampn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcsp  sampp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcsn  sampn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* RF source present before enable
+vrf   rf 0 sin(0 {amp*1.08} {freq})
+rsrc  rf rfs 50
+xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+.param vo_start = 0
+.ic v(xdut.vo)={vo_start*vdd}
+
+.control
+set num_threads=1
+save outp outn
+
+* The settling time is the last sample outside 1% of the value held over
+* the last microsecond, counted from the enable edge.
+tran 100p 14u 0 100p
+let vdiff = v(outp) - v(outn)
+meas tran final avg vdiff from=13u to=14u
+let outside = abs(vdiff - final) gt 0.01 * final
+let settle_us = 1e6 * (vecmax(time * outside) - 100n)
+print final
+print settle_us
+
+alterparam vo_start = 1
+reset
+tran 100p 14u 0 100p
+let vdiff = v(outp) - v(outn)
+meas tran final avg vdiff from=13u to=14u
+let outside = abs(vdiff - final) gt 0.01 * final
+let settle_us = 1e6 * (vecmax(time * outside) - 100n)
+print final
+print settle_us
+.endc
+.end
