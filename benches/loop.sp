@@ -14,11 +14,13 @@ ren   en_src en 1k
 * The detector is built from its leaves as in the top level, with a series
 * source between the OTA output and the replica gate. The OTA side (vo) has
 * the level shifter's low source impedance, the far side (vx) only gates.
-xbias  vdd 0 en ibias in vb vdc nbias pbias bias
+* The bias cell's input tap stays on its own node, so R_in carries no DC and
+* VB and the follower input sit where a coupled tone leaves them.
+xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
 xrect  vdd 0 in vx s1 s2 nbias rectifier
 xota   vdd 0 s1 s2 vo pbias ota
 xfol   vdd 0 vx vdc outp outn nbias followers
-xwbias 0 ibias in vb vdc nbias pbias wires_bias
+xwbias 0 ibias tap vb vdc nbias pbias wires_bias
 xwrect 0 in vx s1 s2 wires_rectifier
 xwota  0 s1 s2 vo wires_ota
 xwfol  0 vx vdc outp outn wires_followers
@@ -31,7 +33,7 @@ xcsn  sampn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * DC-equivalent input: the gate offset that raises M1's mean current as a
 * tone of amplitude amp does, A - n*UT*ln(sqrt(2*pi*A/(n*UT))) with n*UT = 35 mV.
-* A first operating point with the source open finds VB.
+* A first operating point finds VB.
 .param rs    = 1e12
 .param vin0  = 0.5
 .param shift = {amp - 0.0175 * ln(6.2832 * amp / 0.035)}
@@ -46,6 +48,26 @@ let vin_new = v(vb) + v(shift)
 alterparam vin0 = $&vin_new
 alterparam rs = 50
 reset
+
+* operating point and headroom, each margin over its saturation need
+op
+let vgs_m1 = v(in) - v(s1)
+let vgs_m2 = v(vx) - v(s2)
+let vgs_vb = v(vb)
+let vsg_pair = v(xota.tail) - v(s2)
+let vsg_shift = v(vo) - v(xota.stage)
+let vgs_load = v(xota.mirror)
+let vgs_follower = v(vdc) - v(outn)
+let margin_tails = min(v(s1), v(s2)) - 0.2
+let margin_ota_tail = v(vdd) - v(xota.tail) - 0.15
+let margin_pair_stage = v(xota.tail) - v(xota.stage) - 0.1
+let margin_pair_mirror = v(xota.tail) - v(xota.mirror) - 0.1
+let margin_follower_tails = min(v(outp), v(outn)) - 0.15
+let margin_drains = v(vdd) - v(vo) - 0.3
+let headroom_mv = 1000 * min(min(min(margin_tails, margin_ota_tail), min(margin_pair_stage, margin_pair_mirror)), min(margin_follower_tails, margin_drains))
+print vgs_m1 vgs_m2 vgs_vb vsg_pair vsg_shift vgs_load vgs_follower
+print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror margin_follower_tails margin_drains
+print headroom_mv
 
 ac dec 20 10 1g
 let gain_loop = -v(vo) / v(vx)
