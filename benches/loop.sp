@@ -62,11 +62,12 @@ let margin_tails = min(v(s1), v(s2)) - 0.2
 let margin_ota_tail = v(vdd) - v(xota.tail) - 0.15
 let margin_pair_stage = v(xota.tail) - v(xota.stage) - 0.1
 let margin_pair_mirror = v(xota.tail) - v(xota.mirror) - 0.1
+let margin_load = v(xota.stage) - 0.1
 let margin_follower_tails = min(v(outp), v(outn)) - 0.15
 let margin_drains = v(vdd) - v(vo) - 0.3
-let headroom_mv = 1000 * min(min(min(margin_tails, margin_ota_tail), min(margin_pair_stage, margin_pair_mirror)), min(margin_follower_tails, margin_drains))
+let headroom_mv = 1000 * min(min(min(min(margin_tails, margin_ota_tail), min(margin_pair_stage, margin_pair_mirror)), margin_load), min(margin_follower_tails, margin_drains))
 print vgs_m1 vgs_m2 vgs_vb vsg_pair vsg_shift vgs_load vgs_follower
-print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror margin_follower_tails margin_drains
+print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror margin_load margin_follower_tails margin_drains
 print headroom_mv
 
 ac dec 20 10 1g
