@@ -15,7 +15,7 @@ again on the finished schematic. The table below gives them at 400 mV, at the
 three corners of the specification and at eight crossings. The figures come
 from the loop bench's operating point, with the input held at its
 DC-equivalent level (signoff sim runs/crossings.toml loop --corner CORNER,
-schematic of commit aa0d141 with the load margin added to the bench).
+schematic and benches of commit 1683a9a).
 
 =================  =====  =====  =====  =====  =====  =====  =====
 Corner             M1     M2     VB     Pair   Shift  Load   Foll.

@@ -1,7 +1,7 @@
 # Crossing runs
 
-Run outside CI with runs/crossings.toml on the schematic netlists of commit
-aa0d141, one command a line:
+Run outside CI with runs/crossings.toml on the schematic netlists and benches
+of commit 1683a9a, one command a line:
 
     signoff sim runs/crossings.toml detect --corner CORNER --at amp=0.4
     signoff sim runs/crossings.toml loop --corner CORNER
