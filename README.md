@@ -54,7 +54,7 @@ The top cell `peaksense` has these ports, in this order.
 | outp  | output    | follower on VO                                            |
 | outn  | output    | follower on the input's DC level                          |
 
-VB is 0.59 V at typical (loop bench, tt). An AC-coupled input is biased at VB
+VB is 0.60 V at typical (loop bench operating point, tt). An AC-coupled input is biased at VB
 through R_in. A DC-coupled input may sit anywhere within 100 mV of VB, because
 OUTN follows the input's own DC level through a 0.8 MHz low-pass.
 
@@ -89,6 +89,12 @@ drawn yet, so no figure comes from an extracted netlist.
 A range gives the least and the greatest value over the row's amplitudes. The
 function rows take the worse of 2.4 GHz and 100 MHz. Rows not met, and parts
 not built yet, are listed in signoff/pending.
+
+detect was also run once at 400 mV at eight crossings of process, supply,
+temperature and passives (runs/crossings.md). Seven read -1.2% to -2.7%. At
+fs, 85 C and 1.62 V the OTA's stage-side input device leaves saturation and
+the detector reads -6.4%. That crossing is open and listed in
+signoff/pending.
 
 ## 4. Use
 
