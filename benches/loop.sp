@@ -55,7 +55,7 @@ let vgs_m1 = v(in) - v(s1)
 let vgs_m2 = v(vx) - v(s2)
 let vgs_vb = v(vb)
 let vsg_pair = v(xota.tail) - v(s2)
-let vsg_shift = v(vo) - v(xota.stage)
+let vgs_second = v(xota.stage)
 let vgs_load = v(xota.mirror)
 let vgs_follower = v(vdc) - v(outn)
 let margin_tails = min(v(s1), v(s2)) - 0.2
@@ -66,7 +66,7 @@ let margin_load = v(xota.stage) - 0.1
 let margin_follower_tails = min(v(outp), v(outn)) - 0.15
 let margin_drains = v(vdd) - v(vo) - 0.3
 let headroom_mv = 1000 * min(min(min(min(margin_tails, margin_ota_tail), min(margin_pair_stage, margin_pair_mirror)), margin_load), min(margin_follower_tails, margin_drains))
-print vgs_m1 vgs_m2 vgs_vb vsg_pair vsg_shift vgs_load vgs_follower
+print vgs_m1 vgs_m2 vgs_vb vsg_pair vgs_second vgs_load vgs_follower
 print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror margin_load margin_follower_tails margin_drains
 print headroom_mv
 
