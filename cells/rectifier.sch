@@ -15,12 +15,12 @@ C {opin.sym} -400 -130 0 0 {name=p6 lab=s2}
 C {ipin.sym} -400 -100 0 0 {name=p7 lab=nbias}
 
 T {rectifier} 0 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.5 W=90 nf=18 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.5 W=100 nf=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=s1}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
-T {18 fingers of 5/0.5: W1/W2 = 9 cancels the Bessel term and centres the error} 60 -240 0 0 0.2 0.2 {}
+T {20 fingers of 5/0.5: W1/W2 = 10 cancels the Bessel term, centred over 300 to 500 mV} 60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MT1 L=3 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l5 lab=s1}
 C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=nbias}

@@ -32,8 +32,7 @@ and the bench and row that cover it.
      - Misses detect_error
      - Systematic-error budget. W1/W2 = 18/2, C1 = 1.5 pF, followers and
        tails at L of 2 um or more. The OTA gain is held at 54 dB by a row
-       of the project's own, which the five-transistor core does not meet
-       yet (section 2).
+       of the project's own, which needed a second gain stage (R9).
      - detect bench, row detect_error at nine points. loop bench, row
        ota_gain at every corner and amplitude.
    * - R2
@@ -57,9 +56,9 @@ and the bench and row that cover it.
      - ff, 85 C, 1.62 V. The OTA device whose drain is VO loses its
        source-drain voltage, so the loop balances off or parks.
      - Breaks function at a crossing
-     - Device table at every corner and crossing. A PMOS level shifter
-       between the OTA core and VO (R9). VB as the VGS of an nfet_01v8
-       diode.
+     - Device table at every corner and crossing. VO is driven by a second
+       stage (R9), so no input device has VO on its drain. VB as the VGS
+       of an nfet_01v8 diode.
      - loop bench, row headroom (every margin 50 mV over its need) at
        every corner. Crossing runs of detect and loop.
    * - R5
@@ -94,23 +93,22 @@ and the bench and row that cover it.
        fast shows it.
      - Breaks function at a crossing
      - sf and fs, hot and cold at 1.62 V, added to the device table. The
-       level shifter (R9) removes the condition.
+       second stage (R9) removes the condition, because both pair drains
+       now sit at an nfet VGS.
      - Crossing runs of detect and loop at sf_hot, sf_cold, fs_hot and
        fs_cold (runs/crossings.toml).
    * - R9
-     - A five-transistor OTA with its output on VO has no sizing that keeps
-       its output device saturated at fast and fs and its tail saturated at
-       slow. Simulated at typical, the lvt pair sat in triode.
-     - Breaks function
-     - A pfet_01v8_lvt source follower, body on source, at 2 uA, shifts the
-       core's output up by one VSG to VO. It adds a pole near 50 MHz.
-     - loop bench, rows headroom and loop_pm at every corner.
-
-2. Open items
-=============
-
-The OTA DC gain is 33 to 40 dB against the 54 dB that R1 asks. An lvt pair
-at 4 uA reaches an intrinsic gain of about 150 at L = 2.5 um and saturates
-near 450 at L = 8 um, where its gate capacitance on S2 would take the phase
-margin under 55 degrees. A cascoded core is the next design step. The row
-stands in signoff/pending.
+     - A five-transistor OTA with its output on VO has no pair that keeps
+       its output device saturated at fast and fs and its tail saturated
+       at slow (-6.6% at typical without help). A PMOS level shifter from
+       the core to VO fixed tt, slow and fast but failed at fs, 85 C,
+       1.62 V (-6.4%). The core's gain is 33 to 40 dB against 54 dB.
+     - Breaks function, misses the OTA gain row
+     - The OTA is a two-stage amplifier. The PMOS-input five-transistor
+       core drives an nfet common-source stage sized at the load mirror's
+       current density, with a 12 uA PMOS load and 1.0 pF Miller
+       compensation through a 20 kohm res_high_po. The core's output then
+       sits at the mirror voltage whatever VO is, and the gain is 68 dB or
+       more.
+     - loop bench, rows ota_gain, headroom and loop_pm at every corner.
+       settle bench, row settle_rise. Crossing runs of detect and loop.
