@@ -48,8 +48,9 @@ and the bench and row that cover it.
        mV um for pfet_01v8_lvt, which takes the sigma to 4.3 to 4.75 mV.
      - Misses offset_sigma or loop_pm
      - Budget with the kit's constants. The pair is pfet_01v8_lvt at 100
-       um2 each (headroom rules out pfet_01v8, section 2), and its gate
-       capacitance is inside the loop bench.
+       um2 each, because the OTA tail rules out pfet_01v8
+       (operating_point.rst). Its gate capacitance is inside the loop
+       bench.
      - offset bench, row offset_sigma (30 samples). loop bench, row
        loop_pm.
    * - R4

@@ -7,7 +7,7 @@ DC-coupled input read through VB
 
 **Seen.** With the OUTN follower on VB, as first planned, a 400 mV tone at
 2.4 GHz from a 50 ohm source DC-coupled 100 mV above VB read +16.0%, and 100 mV
-below VB read -16.6% (detect_dc bench at tt, on a copy of the top level with
+below VB read -16.6% (detect_dc bench at tt, on a copy of commit aa0d141 with
 the follower's input moved back to VB). Every bench with the 2 pF coupling
 capacitor read within 5%, so none of them showed it.
 
@@ -18,6 +18,7 @@ OUTP - OUTN then carries most of the DC offset.
 **Fix.** The bias cell brings out VDC, the pin's DC level through a 91 kohm
 res_high_po and a 2.1 pF MIM low-pass (0.8 MHz), and the OUTN follower senses
 it. VB remains a weak default bias through R_in for an AC-coupled input. The
-same two cases now read -1.87% and -2.32% at tt, and within -2.61% at slow and
-fast (detect_dc bench, row detect_dc_coupled, signoff run of commit aa0d141).
+same two cases now read -1.52% and -1.37% at tt, and within -2.17% at slow
+and fast (detect_dc bench, row detect_dc_coupled, signoff run of commit
+6c3377d).
 The input's DC level may lie within 100 mV of VB.

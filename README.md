@@ -3,18 +3,19 @@
 peaksense is the amplitude detector in the gain-control loop of a 2.4 GHz
 receiver on SKY130. It reports the peak A of a 300 to 500 mV tone as the
 differential voltage OUTP - OUTN, from one 1.62 to 1.98 V supply, over -40 to
-85 C, on 22 uA at typical.
+85 C, on 32 uA at typical.
 
-A subthreshold nfet_01v8 (M1, 18 fingers) rectifies the tone onto a 1.5 pF
+A subthreshold nfet_01v8 (M1, 20 fingers) rectifies the tone onto a 1.5 pF
 hold capacitor. A replica M2 of two fingers with an equal tail is driven by an
 OTA until its source matches the hold node. Its gate, VO, then sits at the
-input's DC level plus A, because the 9:1 width ratio cancels the
-n·UT·ln(sqrt(2·pi·A/(n·UT))) term of the Bessel law at 400 mV. Threshold, body
+input's DC level plus A, because the 10:1 width ratio cancels the
+n·UT·ln(sqrt(2·pi·A/(n·UT))) term of the Bessel law near 400 mV, with a few
+mV to spare for the loss to M1's overlap capacitance. Threshold, body
 effect and the hold level cancel between M1 and M2. Two matched followers
 buffer VO and the input's DC level into the ADC's sampling capacitors, so
 their drops cancel too. The technique follows *A Low-Power High-Frequency CMOS
 Peak Detector* (Li, Gao and Qin, Chinese Journal of Semiconductors, 2006),
-section 2.
+section 2, Detection principle.
 
 ## 1. Block diagram
 
@@ -22,10 +23,10 @@ section 2.
             vdd
              |
  in ----+----+ M1 ---- S1 ----+---- C1 1.5 pF         +----------------+
-        |    (18 x 5/0.5)     |                       |   ota          |
+        |    (20 x 5/0.5)     |                       |   ota          |
         |                     +--------------------(+)| 5T core, lvt   |
-        |                                             | pair, level    |---+-- VO
-        |   R_in 46 k                      S2 -----(-)| shift to VO    |   |
+        |                                             | pair, CS stage |---+-- VO
+        |   R_in 46 k                      S2 -----(-)| Miller 1 pF    |   |
         +---/\/\--- VB (5.2 pF)             |         +----------------+   |
         |           bias: ibias mirrors,    +-- C2 0.1 pF                  |
         |           VB diode, enable        +-- M2 (2 x 5/0.5) -- gate ----+
@@ -63,38 +64,38 @@ OUTN follows the input's own DC level through a 0.8 MHz low-pass.
 The table below gives every row of the specification and of the project's own
 configuration. Every figure is from the schematic netlists with estimated wire
 loads and junction areas, from one run of `signoff run signoff/peaksense.toml`
-on commit aa0d141 (CI configuration, corners tt, slow and fast). No layout is
-drawn yet, so no figure comes from an extracted netlist.
+on commit 6c3377d (the CI configuration, corners tt, slow and fast). No layout
+is drawn yet, so no figure comes from an extracted netlist.
 
-| Row               | Limit           | tt           | slow         | fast         | Status |
-|-------------------|-----------------|--------------|--------------|--------------|--------|
-| function_tt       | -5 to 5 %       | -2.10        |              |              | met    |
-| function          | -5 to 5 %       | -2.10        | -2.47        | -2.13        | met    |
-| detect_error      | -5 to 5 %       | -3.30 to 0.90 | -3.21 to 0.23 | -3.66 to 1.62 | met |
-| hf_vs_lf          | -2 to 2 %       | 0.23         |              |              | met    |
-| drift             | at most 12 mV   | 4.60         | 4.94         | 4.78         | met    |
-| offset_sigma      | at most 5 mV    | 2.88 (30 samples) |         |              | met    |
-| settle_rise       | at most 250 ns  | 225          | 207          | 236          | met    |
-| settle_fall       | at most 5000 ns | 500          | 520          | 471          | met    |
-| loop_pm           | at least 55 deg | 58.9         | 61.6         | 56.1         | met    |
-| supply_current    | at most 45 uA   | 21.9         |              |              | met    |
-| startup           | at most 10 us   | 4.34         | 4.47         | 3.76         | met    |
-| model             | -1.5 to 1.5 %   | not built    |              |              | pending |
-| stretch_200mv     | -10 to 10 %     | 7.54         | 8.06         | 10.58        | missed (stretch) |
-| stretch_5ghz      | -3 to 3 %       | 0.41         |              |              | met (stretch) |
-| detect_dc_coupled | -5 to 5 %       | -2.32        | -2.36        | -2.61        | met (own row) |
-| ota_gain          | at least 54 dB  | 39.1         | 38.7         | 32.7         | missed (own row), pending |
-| headroom          | at least 50 mV  | 84           | 75           | 93           | met (own row) |
+| Row               | Limit           | tt            | slow          | fast          | Status  |
+|-------------------|-----------------|---------------|---------------|---------------|---------|
+| function_tt       | -5 to 5 %       | -1.49         |               |               | met     |
+| function          | -5 to 5 %       | -1.49         | -2.30         | -0.60         | met     |
+| detect_error      | -5 to 5 %       | -2.56 to 1.53 | -2.97 to 0.02 | -2.13 to 3.20 | met     |
+| hf_vs_lf          | -2 to 2 %       | 0.26          |               |               | met     |
+| drift             | at most 12 mV   | 9.02          | 8.74          | 9.26          | met     |
+| offset_sigma      | at most 5 mV    | 3.03 (30 samples) |           |               | met     |
+| settle_rise       | at most 250 ns  | 215           | 204           | 235           | met     |
+| settle_fall       | at most 5000 ns | 490           | 510           | 470           | met     |
+| loop_pm           | at least 55 deg | 76.6          | 84.3          | 66.3          | met     |
+| supply_current    | at most 45 uA   | 31.8          |               |               | met     |
+| startup           | at most 10 us   | 4.53          | 4.66          | 3.96          | met     |
+| model             | -1.5 to 1.5 %   | not built     |               |               | pending |
+| stretch_200mv     | -10 to 10 %     | 8.53          | 5.21          | 12.24         | missed (stretch) |
+| stretch_5ghz      | -3 to 3 %       | 0.49          |               |               | met (stretch) |
+| detect_dc_coupled | -5 to 5 %       | -1.52         | -2.17         | -0.84         | met (own row) |
+| ota_gain          | at least 54 dB  | 82.9          | 83.5          | 81.1          | met (own row) |
+| headroom          | at least 50 mV  | 84            | 75            | 93            | met (own row) |
 
-A range gives the least and the greatest value over the row's amplitudes. The
-function rows take the worse of 2.4 GHz and 100 MHz. Rows not met, and parts
-not built yet, are listed in signoff/pending.
+A range gives the least and the greatest value over the row's amplitudes
+(300, 400 and 500 mV). Each other figure is the worst over the row's runs. The
+function rows take the worse of 2.4 GHz and 100 MHz. The run ends in SIGNOFF
+OPEN: the model row and the parts not built yet are listed in signoff/pending.
 
-detect was also run once at 400 mV at eight crossings of process, supply,
-temperature and passives (runs/crossings.md). Seven read -1.2% to -2.7%. At
-fs, 85 C and 1.62 V the OTA's stage-side input device leaves saturation and
-the detector reads -6.4%. That crossing is open and listed in
-signoff/pending.
+detect, loop and the device deck were also run at eight crossings of process,
+supply, temperature and passives (runs/crossings.md). At 400 mV they read
+-2.62% to +0.24%, with 75 mV or more of headroom, 66 degrees or more of phase
+margin and 68.8 dB or more of OTA gain.
 
 ## 4. Use
 
