@@ -12,8 +12,9 @@ ven   en_src 0 {vdd}
 ren   en_src en 1k
 
 * The detector is built from its leaves as in the top level, with a series
-* source between the OTA output and the replica gate. The OTA side (vo) has
-* the level shifter's low source impedance, the far side (vx) only gates.
+* source between the OTA output and the replica gate. Near crossover the
+* Miller stage drives vo from a few kohm while vx sees only gates, so the
+* voltage injection reads the loop gain directly.
 * The bias cell's input tap stays on its own node, so R_in carries no DC and
 * VB and the follower input sit where a coupled tone leaves them.
 xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
