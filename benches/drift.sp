@@ -7,7 +7,7 @@ peaksense drift bench
 .include benches/harness.sp
 
 * RF source: 50 ohm behind the 2 pF coupling capacitor
-.param gain = {1.055 + 0.0145*freq/1e9}
+.param gain = {1.075 + 0.0145*freq/1e9}
 vrf   rf 0 sin(0 {amp*gain} {freq})
 rsrc  rf rfs 50
 xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31

@@ -10,8 +10,8 @@ peaksense function bench
 * The coupling capacitor and the pin load divide the tone, so each carrier
 * gets a gain that puts the pin amplitude within 2% of amp.
 .param hfon = 1
-.param ghf  = {1.055 + 0.0145*fhigh/1e9}
-.param glf  = 1.08
+.param ghf  = {1.075 + 0.0145*fhigh/1e9}
+.param glf  = 1.09
 vhf   rf1 0 sin(0 {amp*ghf*hfon} {fhigh})
 vlf   rf2 rf1 sin(0 {amp*glf*(1-hfon)} {flow})
 rsrc  rf2 rfs 50

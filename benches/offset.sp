@@ -8,7 +8,7 @@ peaksense offset bench
 
 * RF source: 50 ohm behind the 2 pF coupling capacitor
 * Mismatch is a DC property, so a 100 MHz carrier stands in for 2.4 GHz.
-vrf   rf 0 sin(0 {amp*1.08} 100meg)
+vrf   rf 0 sin(0 {amp*1.09} 100meg)
 rsrc  rf rfs 50
 xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 

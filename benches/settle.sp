@@ -7,7 +7,7 @@ peaksense settle bench
 .include benches/harness.sp
 
 * RF source: 200 mV, up to 400 mV at 300 ns, back at 1.3 us, 5 ns ramps
-.param gain = 1.08
+.param gain = 1.09
 .param t_up = 300n
 .param t_down = 1.3u
 venv  env 0 pwl(0 0.2 {t_up} 0.2 {t_up+5n} 0.4 {t_down} 0.4 {t_down+5n} 0.2)

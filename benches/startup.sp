@@ -22,7 +22,7 @@ xcsp  sampp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcsn  sampn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * RF source present before enable
-vrf   rf 0 sin(0 {amp*1.08} {freq})
+vrf   rf 0 sin(0 {amp*1.09} {freq})
 rsrc  rf rfs 50
 xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
