@@ -12,9 +12,9 @@ ven   en_src 0 {vdd}
 ren   en_src en 1k
 
 * The detector is built from its leaves as in the top level, with a series
-* source between the OTA output and the replica gate. Near crossover the
-* Miller stage drives vo from a few kohm while vx sees only gates, so the
-* voltage injection reads the loop gain directly.
+* source between the OTA output and the replica gate, and a current source
+* into the replica side. The loop gain comes from both injections, because
+* the OTA's output impedance is not small against the gates it drives.
 * The bias cell's input tap stays on its own node, so R_in carries no DC and
 * VB and the follower input sit where a coupled tone leaves them.
 xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
@@ -25,7 +25,8 @@ xwbias 0 ibias tap vb vdc nbias pbias wires_bias
 xwrect 0 in vx s1 s2 wires_rectifier
 xwota  0 s1 s2 vo wires_ota
 xwfol  0 vx vdc outp outn wires_followers
-vinj   vx vo dc 0 ac 1
+vinj   vx vo dc 0 ac {vac}
+iinj   0 vx dc 0 ac {iac}
 
 xswp  outp vdd sampp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswn  outn vdd sampn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,6 +37,8 @@ xcsn  sampn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * tone of amplitude amp does, A - n*UT*ln(sqrt(2*pi*A/(n*UT))) with n*UT = 35 mV.
 * A first operating point finds VB.
 .param rs    = 1e12
+.param vac   = 1
+.param iac   = 0
 .param vin0  = 0.5
 .param shift = {amp - 0.0175 * ln(6.2832 * amp / 0.035)}
 vin   rfx 0 {vin0}
@@ -71,15 +74,25 @@ print vgs_m1 vgs_m2 vgs_vb vsg_pair vgs_second vgs_load vgs_follower
 print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror margin_load margin_follower_tails margin_drains
 print headroom_mv
 
+* voltage injection, then current injection
 ac dec 20 10 1g
-let gain_loop = -v(vo) / v(vx)
+let gain_voltage = -v(vo) / v(vx)
+let ota_gain = v(vo) / (v(s1) - v(s2))
+let ota_gain_db = db(ota_gain[0])
+set voltage_run = $curplot
+alterparam vac = 0
+alterparam iac = 1
+reset
+ac dec 20 10 1g
+let gain_current = i(vinj) / (1 - i(vinj))
+let gain_voltage = {$voltage_run}.gain_voltage
+let gain_loop = (gain_voltage * gain_current - 1) / (gain_voltage + gain_current + 2)
 let gain_db = db(gain_loop)
 let phase_deg = 180 / pi * cph(gain_loop)
 meas ac f_unity when gain_db = 0 fall = 1
 meas ac phase_unity find phase_deg at = f_unity
 let pm_deg = 180 + phase_unity
-let ota_gain = v(vo) / (v(s1) - v(s2))
-let ota_gain_db = db(ota_gain[0])
+let ota_gain_db = {$voltage_run}.ota_gain_db
 print f_unity
 print pm_deg
 print ota_gain_db

@@ -26,8 +26,10 @@ vrf   rf 0 sin(0 {amp*1.09} {freq})
 rsrc  rf rfs 50
 xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
+* VO starts at a rail. The OTA's core output starts low, so its second stage
+* stays off and cannot drag VO away from the rail before enable.
 .param vo_start = 0
-.ic v(xdut.vo)={vo_start*vdd}
+.ic v(xdut.vo)={vo_start*vdd} v(xdut.xota.stage)=0
 
 .control
 set num_threads=1

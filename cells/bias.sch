@@ -95,11 +95,19 @@ C {lab_pin.sym} 680 200 0 0 {name=l46 lab=vss}
 T {R_in 46 k, under the 50 k bound} 740 200 0 0 0.2 0.2 {}
 
 T {input DC level for the OUTN follower} 400 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 400 460 0 0 {name=RDC W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 460 0 0 {name=RDC1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 430 0 0 {name=l47 lab=in}
-C {lab_pin.sym} 400 490 0 0 {name=l48 lab=vdc}
+C {lab_pin.sym} 400 490 0 0 {name=l48 lab=dcmid}
 C {lab_pin.sym} 380 460 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 460 0 0 {name=CDC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 430 0 0 {name=l50 lab=vdc}
-C {lab_pin.sym} 700 490 0 0 {name=l51 lab=vss}
-T {91 k and 2.1 pF: 0.8 MHz corner, 3 mV left at 100 MHz} 440 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 460 0 0 {name=CDC1 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 550 430 0 0 {name=l50 lab=dcmid}
+C {lab_pin.sym} 550 490 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 460 0 0 {name=RDC2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 430 0 0 {name=l52 lab=dcmid}
+C {lab_pin.sym} 700 490 0 0 {name=l53 lab=vdc}
+C {lab_pin.sym} 680 460 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 460 0 0 {name=CDC2 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 850 430 0 0 {name=l55 lab=vdc}
+C {lab_pin.sym} 850 490 0 0 {name=l56 lab=vss}
+T {Two 46 k, 1.05 pF sections: the tone is down 60 dB at 100 MHz,} 440 520 0 0 0.2 0.2 {}
+T {so OUTN carries no ripple into the 1% settling band.} 440 540 0 0 0.2 0.2 {}
