@@ -11,10 +11,13 @@ peaksense design review record
 
 The plan was reviewed before any design work, by reading and calculation
 against the requirements and the kit's model files. A second reading of the
-plan and the requirements added two cases (R7 and R8). The level shifter in
-the OTA (R9) changed the architecture during design and was reviewed the same
-way. The table below gives each finding with its failing case, severity, fix
-and the bench and row that cover it.
+plan and the requirements added two cases (R7 and R8). Two changes made during
+design altered the architecture: the OTA's second stage (R9) and the OUTN
+follower's input (R7). A reviewer with no part in the design then worked
+cases through both, by calculation and single-bench simulations at the worst
+corners and crossings, and found R10 to R13. The table below gives each
+finding with its failing case, severity, fix and the bench and row that cover
+it.
 
 .. list-table::
    :header-rows: 1
@@ -82,12 +85,12 @@ and the bench and row that cover it.
        the OUTN follower on VB the output reads about A + 75 mV, 19% high.
        Every bench had a coupling capacitor.
      - Misses detect_error in use
-     - The OUTN follower senses the input's own DC level through a 91
-       kohm res_high_po and 2.1 pF MIM low-pass. VB stays as a weak
-       default bias through R_in. The input DC level may lie within 100 mV
-       of VB.
+     - The OUTN follower senses the input's own DC level through two RC
+       sections of 46 kohm res_high_po and 1.05 pF MIM. VB stays as a weak
+       default bias through R_in. The input DC level may lie within 50 mV
+       of VB (R11).
      - detect_dc bench, row detect_dc_coupled at both ends of the input DC
-       range, every corner.
+       range, at 300 and 500 mV, every corner.
    * - R8
      - Slow NMOS with fast PMOS: VSGp falls while VGS2 rises, so the OTA
        device at VO is the first to leave saturation. Neither tt, slow nor
@@ -113,3 +116,39 @@ and the bench and row that cover it.
        more.
      - loop bench, rows ota_gain, headroom and loop_pm at every corner.
        settle bench, row settle_rise. Crossing runs of detect and loop.
+   * - R10
+     - 6 dB rise at 100 MHz at the fs_hot and ff_passives_high crossings:
+       264 and 256 ns. 100 MHz ripple on VDC (5 mV peak to peak through
+       the one-pole 0.8 MHz filter) reached OUTN and held the output
+       outside its 1% band for the last 43 ns.
+     - Misses settle_rise at a crossing
+     - VDC filter split into two sections of the same total area. The tone
+       is 63 dB down on VDC at 100 MHz, and the two crossings settle in
+       234 and 245 ns.
+     - settle bench, row settle_rise. Crossing runs of settle.
+   * - R11
+     - Input DC-coupled 100 mV below VB at fs_hot and 300 mV reads +4.87%,
+       and the follower tails lose their 50 mV margin (-9 mV at fs_hot,
+       -23 mV at slow). The row ran at 400 mV alone.
+     - Thin margin on the stated input range
+     - The input DC range is 50 mV either side of VB. The row runs at 300
+       and 500 mV at both ends.
+     - detect_dc bench, row detect_dc_coupled. Crossing run of detect_dc
+       at fs_hot.
+   * - R12
+     - The startup bench's top-rail case never started from the top rail.
+       With en low, the OTA's second stage kept its gate high from the
+       operating point and pulled VO to 0.84 V before enable.
+     - Coverage of startup
+     - The core output is precharged low too, so VO holds its rail until
+       en rises (checked at slow, 1.62 V at 99 ns).
+     - startup bench, row startup, both rails.
+   * - R13
+     - Voltage injection alone read 66.4 degrees at fast and 300 mV where
+       voltage and current injection together read 65.0, because the OTA's
+       output impedance is not small against the replica and follower
+       gates.
+     - Bench accuracy, no row broken
+     - The loop bench combines voltage and current injection.
+     - loop bench, row loop_pm.
+

@@ -103,5 +103,6 @@ shifter (failures/fs_hot_crossing.rst) keeps 95 mV.
 =================
 
 VB is 0.60 V at typical, 0.67 V at slow and 0.54 V at fast (table above). A
-DC-coupled input may sit within 100 mV of VB, which the detect_dc bench runs
-at both ends at tt, slow and fast.
+DC-coupled input may sit within 50 mV of VB. The detect_dc bench runs both
+ends at 300 and 500 mV at tt, slow and fast. At 100 mV below VB the follower
+tails lose their 50 mV margin at slow and fs_hot, which sets the range.

@@ -15,10 +15,12 @@ capacitor read within 5%, so none of them showed it.
 a fraction of the offset, because R_in (46 kohm) works against the VB diode.
 OUTP - OUTN then carries most of the DC offset.
 
-**Fix.** The bias cell brings out VDC, the pin's DC level through a 91 kohm
-res_high_po and a 2.1 pF MIM low-pass (0.8 MHz), and the OUTN follower senses
+**Fix.** The bias cell brings out VDC, the pin's DC level through two RC
+sections of 46 kohm res_high_po and 1.05 pF MIM, and the OUTN follower senses
 it. VB remains a weak default bias through R_in for an AC-coupled input. The
-same two cases now read -1.52% and -1.37% at tt, and within -2.17% at slow
-and fast (detect_dc bench, row detect_dc_coupled, signoff run of commit
-6c3377d).
-The input's DC level may lie within 100 mV of VB.
+same two cases at 400 mV read -1.52% and -1.37% at tt (detect_dc bench,
+signoff run of commit 6c3377d, with one 91 kohm, 2.1 pF section).
+
+The input DC range is 50 mV either side of VB. At 100 mV below VB the
+follower tails lose their headroom margin at slow and fs_hot, and the error at
+fs_hot and 300 mV reaches +4.87% (design_review.rst, R11).

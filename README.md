@@ -31,8 +31,10 @@ section 2, Detection principle.
         |           bias: ibias mirrors,    +-- C2 0.1 pF                  |
         |           VB diode, enable        +-- M2 (2 x 5/0.5) -- gate ----+
         |
-        +---/\/\--- VDC (2.1 pF), the input's DC level
-             91 k
+        +---/\/\---+---/\/\---+--- VDC, the input's DC level
+            46 k    =     46 k    =
+                   1 pF          1 pF
+
                        VO  --- follower (nfet_01v8_lvt, body on source) --- outp
                        VDC --- follower (same)                          --- outn
 ```
@@ -51,13 +53,14 @@ The top cell `peaksense` has these ports, in this order.
 | vss   | supply    | ground                                                    |
 | en    | input     | enable, 1.8 V CMOS; low turns every branch off            |
 | ibias | input     | 2 uA reference current into the pin                       |
-| in    | input     | RF input, 100 MHz to 5 GHz; AC-coupled, or DC-coupled within 100 mV of VB |
+| in    | input     | RF input, 100 MHz to 5 GHz; AC-coupled, or DC-coupled within 50 mV of VB |
 | outp  | output    | follower on VO                                            |
 | outn  | output    | follower on the input's DC level                          |
 
-VB is 0.60 V at typical (loop bench operating point, tt). An AC-coupled input is biased at VB
-through R_in. A DC-coupled input may sit anywhere within 100 mV of VB, because
-OUTN follows the input's own DC level through a 0.8 MHz low-pass.
+VB is 0.60 V at typical (loop bench operating point, tt). An AC-coupled input
+is biased at VB through R_in. A DC-coupled input may sit anywhere within 50 mV
+of VB, because OUTN follows the input's own DC level through a two-section RC
+low-pass.
 
 ## 3. Results
 
@@ -92,10 +95,11 @@ A range gives the least and the greatest value over the row's amplitudes
 function rows take the worse of 2.4 GHz and 100 MHz. The run ends in SIGNOFF
 OPEN: the model row and the parts not built yet are listed in signoff/pending.
 
-detect, loop and the device deck were also run at eight crossings of process,
-supply, temperature and passives (runs/crossings.md). At 400 mV they read
--2.62% to +0.24%, with 75 mV or more of headroom, 66 degrees or more of phase
-margin and 68.8 dB or more of OTA gain.
+detect, settle and loop were also run at eight crossings of process, supply,
+temperature and passives (runs/crossings.md). From 300 to 500 mV they read
+-3.56% to +3.82%, the 6 dB rise settles in 245 ns or less, and every crossing
+keeps 75 mV or more of headroom, 67 degrees or more of phase margin and 68.8
+dB or more of OTA gain.
 
 ## 4. Use
 
