@@ -43,6 +43,7 @@ check: netlist tests
 
 tests: netlist
 	sh tests/netlists.sh $(NETLISTS)
+	python3 -m pytest -q tests
 
 clean:
 	rm -rf build

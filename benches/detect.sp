@@ -20,12 +20,13 @@ xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 set num_threads=1
 save in outp outn
 tran 2p 400n 0 2p
-meas tran pin_max max v(in) from=300n to=400n
-meas tran pin_avg avg v(in) from=300n to=400n
-let vdiff = v(outp) - v(outn)
-meas tran out_avg avg vdiff from=300n to=400n
-let amp_pin = pin_max - pin_avg
-let error_pct = 100 * (out_avg - amp_pin) / amp_pin
+let pin = v(in)
+let detected = v(outp) - v(outn)
+let window_from = 300n
+let window_to = 400n
+.endc
+.include benches/measure/amplitude.inc
+.control
 print amp_pin out_avg
 print error_pct
 .endc

@@ -22,34 +22,46 @@ save in outp outn
 * so the coupling divider's own temperature drift is left out.
 option temp = -40
 tran 2p 400n 0 2p
-meas tran pin_max max v(in) from=300n to=400n
-meas tran pin_avg avg v(in) from=300n to=400n
-let vdiff = v(outp) - v(outn)
-meas tran out_avg avg vdiff from=300n to=400n
-let detected = out_avg - pin_max + pin_avg
-print detected
+let pin = v(in)
+let detected = v(outp) - v(outn)
+let window_from = 300n
+let window_to = 400n
+.endc
+.include benches/measure/amplitude.inc
+.control
+let detected_mv = 1000 * (out_avg - amp_pin)
+print detected_mv
+set cold = $&detected_mv
 
 option temp = 27
 tran 2p 400n 0 2p
-meas tran pin_max max v(in) from=300n to=400n
-meas tran pin_avg avg v(in) from=300n to=400n
-let vdiff = v(outp) - v(outn)
-meas tran out_avg avg vdiff from=300n to=400n
-let detected = out_avg - pin_max + pin_avg
-print detected
+let pin = v(in)
+let detected = v(outp) - v(outn)
+let window_from = 300n
+let window_to = 400n
+.endc
+.include benches/measure/amplitude.inc
+.control
+let detected_mv = 1000 * (out_avg - amp_pin)
+print detected_mv
+set room = $&detected_mv
 
 option temp = 85
 tran 2p 400n 0 2p
-meas tran pin_max max v(in) from=300n to=400n
-meas tran pin_avg avg v(in) from=300n to=400n
-let vdiff = v(outp) - v(outn)
-meas tran out_avg avg vdiff from=300n to=400n
-let detected = out_avg - pin_max + pin_avg
-print detected
-
-let highest = max(max(tran1.detected, tran2.detected), tran3.detected)
-let lowest  = min(min(tran1.detected, tran2.detected), tran3.detected)
-let drift_mv = 1000 * (highest - lowest)
+let pin = v(in)
+let detected = v(outp) - v(outn)
+let window_from = 300n
+let window_to = 400n
+.endc
+.include benches/measure/amplitude.inc
+.control
+let detected_mv = 1000 * (out_avg - amp_pin)
+print detected_mv
+compose values values ($cold) ($room) ($&detected_mv)
+.endc
+.include benches/measure/extremes.inc
+.control
+let drift_mv = spread
 print drift_mv
 .endc
 .end

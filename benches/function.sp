@@ -24,34 +24,36 @@ xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 set num_threads=1
 save in outp outn vsup#branch
 
+* fhigh
 tran 2p 400n 0 2p
-meas tran pin_max max v(in) from=300n to=400n
-meas tran pin_avg avg v(in) from=300n to=400n
-let vdiff = v(outp) - v(outn)
-meas tran out_avg avg vdiff from=300n to=400n
 meas tran idd avg i(vsup) from=300n to=400n
-let amp_hf = pin_max - pin_avg
-let err_hf = 100 * (out_avg - amp_hf) / amp_hf
 let idd_ua = -idd * 1e6 + 2
-print amp_hf out_avg
+let pin = v(in)
+let detected = v(outp) - v(outn)
+let window_from = 300n
+let window_to = 400n
+.endc
+.include benches/measure/amplitude.inc
+.control
+print amp_pin out_avg
+print error_pct
 print idd_ua
+set high_run = $curplot
 
+* flow
 alterparam hfon = 0
 reset
 tran 20p 400n 0 20p
-meas tran pin_max max v(in) from=300n to=400n
-meas tran pin_avg avg v(in) from=300n to=400n
-let vdiff = v(outp) - v(outn)
-meas tran out_avg avg vdiff from=300n to=400n
-let amp_lf = pin_max - pin_avg
-let err_lf = 100 * (out_avg - amp_lf) / amp_lf
-print amp_lf out_avg
-
-let error_pct = tran1.err_hf
+let pin = v(in)
+let detected = v(outp) - v(outn)
+let window_from = 300n
+let window_to = 400n
+.endc
+.include benches/measure/amplitude.inc
+.control
+print amp_pin out_avg
 print error_pct
-let error_pct = err_lf
-print error_pct
-let hf_lf_pct = tran1.err_hf - err_lf
+let hf_lf_pct = {$high_run}.error_pct - error_pct
 print hf_lf_pct
 .endc
 .end

@@ -69,9 +69,13 @@ let margin_pair_mirror = v(xota.tail) - v(xota.mirror) - 0.1
 let margin_load = v(xota.stage) - 0.1
 let margin_follower_tails = min(v(outp), v(outn)) - 0.15
 let margin_drains = v(vdd) - v(vo) - 0.3
-let headroom_mv = 1000 * min(min(min(min(margin_tails, margin_ota_tail), min(margin_pair_stage, margin_pair_mirror)), margin_load), min(margin_follower_tails, margin_drains))
 print vgs_m1 vgs_m2 vgs_vb vsg_pair vgs_second vgs_load vgs_follower
 print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror margin_load margin_follower_tails margin_drains
+compose values values ($&margin_tails) ($&margin_ota_tail) ($&margin_pair_stage) ($&margin_pair_mirror) ($&margin_load) ($&margin_follower_tails) ($&margin_drains)
+.endc
+.include benches/measure/extremes.inc
+.control
+let headroom_mv = 1000 * lowest
 print headroom_mv
 
 * voltage injection, then current injection
@@ -79,6 +83,7 @@ ac dec 20 10 1g
 let gain_voltage = -v(vo) / v(vx)
 let ota_gain = v(vo) / (v(s1) - v(s2))
 let ota_gain_db = db(ota_gain[0])
+print ota_gain_db
 set voltage_run = $curplot
 alterparam vac = 0
 alterparam iac = 1
@@ -86,15 +91,9 @@ reset
 ac dec 20 10 1g
 let gain_current = i(vinj) / (1 - i(vinj))
 let gain_voltage = {$voltage_run}.gain_voltage
-let gain_loop = (gain_voltage * gain_current - 1) / (gain_voltage + gain_current + 2)
-let gain_db = db(gain_loop)
-let phase_deg = 180 / pi * cph(gain_loop)
-meas ac f_unity when gain_db = 0 fall = 1
-meas ac phase_unity find phase_deg at = f_unity
-let pm_deg = 180 + phase_unity
-let ota_gain_db = {$voltage_run}.ota_gain_db
-print f_unity
-print pm_deg
-print ota_gain_db
+.endc
+.include benches/measure/loop_gain.inc
+.control
+print f_unity pm_deg
 .endc
 .end

@@ -18,11 +18,14 @@ xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 set num_threads=1
 save in outp outn
 tran 20p 400n 0 20p
-meas tran pin_max max v(in) from=300n to=400n
-meas tran pin_avg avg v(in) from=300n to=400n
-let vdiff = v(outp) - v(outn)
-meas tran out_avg avg vdiff from=300n to=400n
-let offset_mv = 1000 * (out_avg - pin_max + pin_avg)
+let pin = v(in)
+let detected = v(outp) - v(outn)
+let window_from = 300n
+let window_to = 400n
+.endc
+.include benches/measure/amplitude.inc
+.control
+let offset_mv = 1000 * (out_avg - amp_pin)
 print offset_mv
 .endc
 .end

@@ -21,20 +21,24 @@ xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 set num_threads=1
 save outp outn
 tran 50p 7.3u 0 50p
-let vdiff = v(outp) - v(outn)
 
-* final values: the last 100 ns of each level
-meas tran high avg vdiff from=1.2u to=1.3u
-meas tran low avg vdiff from=7.2u to=7.3u
+* rise: settled against the last 100 ns at 400 mV
+let signal = v(outp) - v(outn)
+let step_time = 300n
+let end_time = 1.3u
+let average_time = 100n
+.endc
+.include benches/measure/settling.inc
+.control
+let rise_ns = 1e9 * settle_time
 
-* settling time: the last sample outside 1% of the final value
-let up_window = (time gt 300n) * (time lt 1.3u)
-let down_window = (time gt 1.3u)
-let up_out = abs(vdiff - high) gt 0.01 * high
-let down_out = abs(vdiff - low) gt 0.01 * low
-let rise_ns = 1e9 * (vecmax(time * up_window * up_out) - 300n)
-let fall_ns = 1e9 * (vecmax(time * down_window * down_out) - 1.3u)
-print high low
+* fall: settled against the last 100 ns at 200 mV
+let step_time = 1.3u
+let end_time = 7.3u
+.endc
+.include benches/measure/settling.inc
+.control
+let fall_ns = 1e9 * settle_time
 print rise_ns fall_ns
 .endc
 .end

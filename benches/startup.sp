@@ -35,24 +35,30 @@ xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 set num_threads=1
 save outp outn
 
-* The settling time is the last sample outside 1% of the value held over
-* the last microsecond, counted from the enable edge.
+* Each run settles against the mean of its last microsecond, counted from
+* the enable edge.
 tran 100p 14u 0 100p
-let vdiff = v(outp) - v(outn)
-meas tran final avg vdiff from=13u to=14u
-let outside = abs(vdiff - final) gt 0.01 * final
-let settle_us = 1e6 * (vecmax(time * outside) - 100n)
-print final
-print settle_us
+let signal = v(outp) - v(outn)
+let step_time = 100n
+let end_time = 14u
+let average_time = 1u
+.endc
+.include benches/measure/settling.inc
+.control
+let settle_us = 1e6 * settle_time
+print final_value settle_us
 
 alterparam vo_start = 1
 reset
 tran 100p 14u 0 100p
-let vdiff = v(outp) - v(outn)
-meas tran final avg vdiff from=13u to=14u
-let outside = abs(vdiff - final) gt 0.01 * final
-let settle_us = 1e6 * (vecmax(time * outside) - 100n)
-print final
-print settle_us
+let signal = v(outp) - v(outn)
+let step_time = 100n
+let end_time = 14u
+let average_time = 1u
+.endc
+.include benches/measure/settling.inc
+.control
+let settle_us = 1e6 * settle_time
+print final_value settle_us
 .endc
 .end
