@@ -109,13 +109,14 @@ The project needs these tools on PATH, with the kit under PDK_ROOT:
   signed off. While rows stand in signoff/pending the verdict is
   `SIGNOFF OPEN`.
 - xschem, for the leaf netlists, and ngspice 45.
-- GNU make, patch and awk.
+- GNU make, patch and awk, and Python 3 with pytest (.ci/run installs
+  pytest 8.3.4).
 
 The two commands are:
 
 ```
 make sim      # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude, OUTP - OUTN, error in %
-make check    # netlists from source, netlist tests, signoff run on each configuration in signoff/
+make check    # netlists from source, tests, signoff run on each configuration in signoff/
 ```
 
 `make sim` prints `amp_pin` (the pin's positive peak above its mean),
@@ -127,8 +128,8 @@ make check    # netlists from source, netlist tests, signoff run on each configu
 |-------------|-----------------------------------------------------------|
 | cells/      | leaf schematics: bias, rectifier, ota, followers           |
 | spice/      | hand-written top level and wire-load parts                |
-| benches/    | ngspice testbenches, one per figure group                 |
+| benches/    | ngspice testbenches, one per figure group, and their shared measurements in benches/measure/ |
 | signoff/    | sign-off configuration, locked limits copy, pending list  |
 | runs/       | configuration for the corner crossings, run outside CI, and its records |
-| tests/      | netlist test and the planted fault                        |
+| tests/      | netlist test, measurement tests on signals with known answers (decks in tests/cases/), planted fault |
 | doc/        | operating point, design review record, design failures    |
