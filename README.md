@@ -67,28 +67,28 @@ low-pass.
 The table below gives every row of the specification and of the project's own
 configuration. Every figure is from the schematic netlists with estimated wire
 loads and junction areas, from one run of `signoff run signoff/peaksense.toml`
-on commit 827f74d (the CI configuration, corners tt, slow and fast). No layout
+on commit 573e0aa (the CI configuration, corners tt, slow and fast). No layout
 is drawn yet, so no figure comes from an extracted netlist.
 
-| Row               | Limit           | tt            | slow          | fast          | Status  |
-|-------------------|-----------------|---------------|---------------|---------------|---------|
-| function_tt       | -5 to 5 %       | -1.55         |               |               | met     |
-| function          | -5 to 5 %       | -1.55         | -2.35         | -0.69         | met     |
-| detect_error      | -5 to 5 %       | -2.65 to 1.31 | -3.03 to -0.15 | -2.25 to 2.92 | met    |
-| hf_vs_lf          | -2 to 2 %       | 0.19          |               |               | met     |
-| drift             | at most 12 mV   | 8.87          | 8.58          | 9.09          | met     |
-| offset_sigma      | at most 5 mV    | 3.03 (30 samples) |           |               | met     |
-| settle_rise       | at most 250 ns  | 215           | 204           | 235           | met     |
-| settle_fall       | at most 5000 ns | 499           | 520           | 470           | met     |
-| loop_pm           | at least 55 deg | 76.6          | 84.3          | 66.3          | met     |
-| supply_current    | at most 45 uA   | 31.8          |               |               | met     |
-| startup           | at most 10 us   | 4.52          | 4.66          | 3.96          | met     |
-| model             | -1.5 to 1.5 %   | not built     |               |               | pending |
-| stretch_200mv     | -10 to 10 %     | 8.10          | 4.89          | 11.69         | missed (stretch) |
-| stretch_5ghz      | -3 to 3 %       | 0.42          |               |               | met (stretch) |
-| detect_dc_coupled | -5 to 5 %       | -1.52         | -2.17         | -0.84         | met (own row) |
-| ota_gain          | at least 54 dB  | 82.9          | 83.5          | 81.1          | met (own row) |
-| headroom          | at least 50 mV  | 84            | 75            | 93            | met (own row) |
+| Row               | Limit           | tt            | slow           | fast          | Status  |
+|-------------------|-----------------|---------------|----------------|---------------|---------|
+| function_tt       | -5 to 5 %       | -1.52         |                |               | met     |
+| function          | -5 to 5 %       | -1.52         | -2.31          | -0.66         | met     |
+| detect_error      | -5 to 5 %       | -2.65 to 1.29 | -3.03 to -0.16 | -2.25 to 2.91 | met     |
+| hf_vs_lf          | -2 to 2 %       | 0.15          |                |               | met     |
+| drift             | at most 12 mV   | 8.85          | 8.54           | 9.07          | met     |
+| offset_sigma      | at most 5 mV    | 3.17 (30 samples) |            |               | met     |
+| settle_rise       | at most 250 ns  | 194           | 194            | 196           | met     |
+| settle_fall       | at most 5000 ns | 471           | 508            | 441           | met     |
+| loop_pm           | at least 55 deg | 74.1          | 77.5           | 64.9          | met     |
+| supply_current    | at most 45 uA   | 31.8          |                |               | met     |
+| startup           | at most 10 us   | 4.01          | 4.22           | 3.40          | met     |
+| model             | -1.5 to 1.5 %   | not built     |                |               | pending |
+| stretch_200mv     | -10 to 10 %     | 8.06          | 4.84           | 11.67         | missed (stretch) |
+| stretch_5ghz      | -3 to 3 %       | 0.39          |                |               | met (stretch) |
+| detect_dc_coupled | -5 to 5 %       | -2.67 to 1.29 | -3.00 to -0.08 | -2.35 to 2.74 | met (own row) |
+| ota_gain          | at least 54 dB  | 82.9          | 83.5           | 81.1          | met (own row) |
+| headroom          | at least 50 mV  | 84            | 75             | 93            | met (own row) |
 
 A range gives the least and the greatest value over the row's amplitudes
 (300, 400 and 500 mV). Each other figure is the worst over the row's runs. The
