@@ -83,7 +83,7 @@ C {lab_pin.sym} 420 170 0 0 {name=l38 lab=vb}
 C {lab_pin.sym} 380 200 0 0 {name=l39 lab=vb}
 C {lab_pin.sym} 420 230 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l41 lab=vss}
-T {VGS of an M2-like nfet at 3x its density: S near A - 0.03 V} 460 220 0 0 0.2 0.2 {}
+T {VGS of an M2-like nfet at 3x its density: S sits near A} 460 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 80 0 0 {name=CVB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 50 0 0 {name=l42 lab=vb}
 C {lab_pin.sym} 700 110 0 0 {name=l43 lab=vss}

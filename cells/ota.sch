@@ -66,4 +66,4 @@ T {20 k: zero moved into the left half-plane} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 160 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 130 0 0 {name=l34 lab=zero}
 C {lab_pin.sym} 800 190 0 0 {name=l35 lab=out}
-T {1.0 pF: loop unity gain near 7 MHz} 840 160 0 0 0.2 0.2 {}
+T {1.0 pF: loop unity gain 7 to 13 MHz over corners} 840 160 0 0 0.2 0.2 {}

@@ -48,4 +48,4 @@ T {equal tail} 560 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 80 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 50 0 0 {name=l19 lab=s2}
 C {lab_pin.sym} 500 110 0 0 {name=l20 lab=vss}
-T {0.1 pF: second loop pole kept near 25 MHz} 540 80 0 0 0.2 0.2 {}
+T {0.1 pF: keeps the replica pole well above the loop crossover} 540 80 0 0 0.2 0.2 {}
