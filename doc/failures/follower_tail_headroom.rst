@@ -14,7 +14,7 @@ signoff sim at each corner, schematic with the VB diode at W = 20 um).
 VB less the follower's VGS left the follower tails 0.02 V over their 0.15 V
 need, and S = VB + A - VGS2 left the rectifier tails little more.
 
-**Fix.** The VB diode is W = 6 um in two fingers, three times M2's current
-density, which raises VB by about 45 mV at every corner. The least margin is
-now 75 mV at slow. The OTA tail, which loses the same 45 mV, keeps 0.19 V at
-slow and 500 mV.
+**Fix.** The VB diode is W = 6 um in two fingers, at three times M2's current
+density, which raises VB by 54 to 67 mV over tt, slow and fast (0.60 V at
+typical). The least margin is now 75 mV at slow. The OTA tail, which loses
+the same amount, keeps 0.19 V at slow and 500 mV (operating_point.rst).
