@@ -6,7 +6,7 @@ OTA load mirror too tall at fast
 ================================
 
 **Seen.** With the load mirror at W/L = 4/8, detect read +8.0% at 300 mV and
-+36% at 200 mV at the fast corner, while typical and slow were within 3.3%
++36% at 200 mV at the fast corner, while typical and slow were within 3.4%
 (detect bench, signoff sim at fast, first-cut schematic). S1 and S2 stood
 17 mV apart, so the loop had lost balance.
 
