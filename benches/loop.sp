@@ -28,10 +28,7 @@ xwfol  0 vx vdc outp outn wires_followers
 vinj   vx vo dc 0 ac {vac}
 iinj   0 vx dc 0 ac {iac}
 
-xswp  outp vdd sampp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswn  outn vdd sampn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcsp  sampp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcsn  sampn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+.include benches/loads.sp
 
 * DC-equivalent input: the gate offset that raises M1's mean current as a
 * tone of amplitude amp does, A - n*UT*ln(sqrt(2*pi*A/(n*UT))) with n*UT = 35 mV.

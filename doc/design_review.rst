@@ -17,7 +17,11 @@ follower's input (R7). A reviewer with no part in the design then worked
 cases through both, by calculation and single-bench simulations at the worst
 corners and crossings, and found R10 to R13. The table below gives each
 finding with its failing case, severity, fix and the bench and row that cover
-it.
+it. The figures of R1 to R8 are the plan review's calculations. Those of R9
+come from the runs named in failures/ota_output_headroom.rst and
+failures/fs_hot_crossing.rst, and those of R10 to R13 from the reviewer's
+single-bench runs on the schematic of commit 6c3377d. Every figure is from a
+schematic; no layout is drawn yet.
 
 .. list-table::
    :header-rows: 1
