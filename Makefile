@@ -3,13 +3,16 @@
 # ------------------------------------------------------------------------------
 
 CELLS    := bias rectifier ota followers
+DRAWN    := rectifier ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim check tests clean
+.PHONY: all netlist layout sim check tests clean
 
-all: netlist
+all: netlist layout
 
 # ------------------------------------------------------------------------------
 # netlists
@@ -25,6 +28,22 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# layouts
+# ------------------------------------------------------------------------------
+# Each script draws its cell into the working folder and writes CELL.mag and
+# CELL.gds. The old GDS is removed first, because Magic ends with status 0 even
+# when a script stops on an error.
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $<"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # main simulation: 400 mV at 2.4 GHz, typical corner
 # ------------------------------------------------------------------------------
 
@@ -35,7 +54,7 @@ sim: netlist
 # sign-off and tests
 # ------------------------------------------------------------------------------
 
-check: netlist tests
+check: netlist layout tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

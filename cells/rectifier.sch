@@ -21,16 +21,16 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=s1}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
 T {20 fingers of 5/0.5: W1/W2 = 10 cancels the Bessel term, centred over 300 to 500 mV} 60 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MT1 L=3 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MT1 L=3 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l5 lab=s1}
 C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -60 0 0 {name=l8 lab=vss}
-T {1 uA tail, strong inversion for matching} 60 -50 0 0 0.2 0.2 {}
+T {1.5 uA tail: sets the hold node's final approach; L = 3 for matching} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 80 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 50 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 0 110 0 0 {name=l10 lab=vss}
-T {1.5 pF hold: 7 mV ripple at 100 MHz, 39 ns final approach} 40 80 0 0 0.2 0.2 {}
+T {1.5 pF hold: 10 mV ripple at 100 MHz, 38 ns final approach} 40 80 0 0 0.2 0.2 {}
 
 T {replica} 500 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=M2 L=0.5 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
@@ -38,8 +38,8 @@ C {lab_pin.sym} 520 -230 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 480 -200 0 0 {name=l12 lab=vo}
 C {lab_pin.sym} 520 -170 0 0 {name=l13 lab=s2}
 C {lab_pin.sym} 520 -200 0 0 {name=l14 lab=vss}
-T {2 fingers of 5/0.5: IC about 0.1 at 1 uA} 560 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MT2 L=3 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {2 fingers of 5/0.5: IC about 0.15 at 1.5 uA} 560 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MT2 L=3 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -90 0 0 {name=l15 lab=s2}
 C {lab_pin.sym} 480 -60 0 0 {name=l16 lab=nbias}
 C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=vss}
