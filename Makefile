@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CELLS    := bias rectifier ota followers
-DRAWN    := rectifier ota
+DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -22,8 +22,7 @@ xrect  vdd 0 in vx s1 s2 nbias rectifier
 xota   vdd 0 s1 s2 vo pbias ota
 xfol   vdd 0 vx vdc outp outn nbias followers
 xwbias 0 ibias tap vb vdc nbias pbias wires_bias
-xwrect 0 in vx s1 s2 wires_rectifier
-xwota  0 s1 s2 vo wires_ota
+xwcore 0 in vx s1 s2 wires_core
 xwfol  0 vx vdc outp outn wires_followers
 vinj   vx vo dc 0 ac {vac}
 iinj   0 vx dc 0 ac {iac}

@@ -2,16 +2,18 @@
 * peaksense.spice  detector top level and leaf wire loads
 * ------------------------------------------------------------------------------
 
-.include ../build/xschem/bias.spice
-.include ../build/xschem/rectifier.spice
-.include ../build/xschem/ota.spice
-.include ../build/xschem/followers.spice
+* No leaf netlist is included here. signoff supplies every cell to every deck
+* and command, the extraction for a drawn cell and the schematic otherwise, and
+* ngspice keeps the first definition of a subcircuit it meets.
 
 * ------------------------------------------------------------------------------
-* estimated wire loads, one part per leaf
+* estimated wire loads
 * ------------------------------------------------------------------------------
-* Plain capacitors: these are estimates of routing, not designed parts.
-* A drawn leaf drops its own part and brings its extracted netlist instead.
+* Plain capacitors: these are estimates of routing, not designed parts. The
+* schematic leaves (bias, followers) carry their own wiring here. The drawn
+* rectifier and OTA bring theirs in the extraction, so their part holds only
+* the wiring between the two cells and to the input pin, which no layout
+* holds yet.
 
 .subckt wires_bias vss ibias in vb vdc nbias pbias
 c_ibias ibias vss 5f
@@ -22,17 +24,11 @@ c_nbias nbias vss 20f
 c_pbias pbias vss 15f
 .ends
 
-.subckt wires_rectifier vss in vo s1 s2
+.subckt wires_core vss in vo s1 s2
 c_in in vss 15f
-c_vo vo vss 5f
-c_s1 s1 vss 20f
-c_s2 s2 vss 10f
-.ends
-
-.subckt wires_ota vss inp inn out
-c_inp inp vss 10f
-c_inn inn vss 10f
-c_out out vss 10f
+c_vo vo vss 15f
+c_s1 s1 vss 30f
+c_s2 s2 vss 20f
 .ends
 
 .subckt wires_followers vss inp inn outp outn
@@ -53,7 +49,6 @@ xota   vdd vss s1 s2 vo pbias ota
 xfol   vdd vss vo vdc outp outn nbias followers
 
 xwbias vss ibias in vb vdc nbias pbias wires_bias
-xwrect vss in vo s1 s2 wires_rectifier
-xwota  vss s1 s2 vo wires_ota
+xwcore vss in vo s1 s2 wires_core
 xwfol  vss vo vdc outp outn wires_followers
 .ends
