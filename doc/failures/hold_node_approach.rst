@@ -1,0 +1,27 @@
+.. ----------------------------------------------------------------------------
+.. hold_node_approach.rst  slow final approach of the hold node when hot
+.. ----------------------------------------------------------------------------
+
+Rise margin at hot with high capacitance
+========================================
+
+**Seen.** At ff, 1.98 V, 85 C with resistors and capacitors at their high
+models, the 6 dB rise at 100 MHz settled in 245.3 ns against 250 ns (signoff
+sim signoff/peaksense.toml settle --corner ff_passives_high, schematic of
+commit 66e2059). Extraction adds routing to S1, which would take the rest of
+the margin.
+
+**Cause.** After a rise, M1 conducts only near the crests, and the hold node
+makes its last approach with the time constant C1 n UT / It. The high MIM
+model raises C1, and the hot corner raises n UT, so this corner is the slowest
+of all. With 1.5 pF and a 1 uA tail the constant is close to 60 ns there.
+
+**Fix.** Both rectifier tails carry 1.5 uA (W = 6, L = 3, two fingers), so the
+ratio of M1 to M2 current is unchanged and the Bessel cancellation stays
+centred. The rise at the same corner fell to 205.8 ns, and with a 1.25 uA
+tail it would have been 215.1 ns (same command on the schematic of commit
+6a1639b and on a scratch netlist). The cost is 1 uA of supply and 10 mV of
+hold-node ripple at 100 MHz instead of 7 mV. detect_error at tt, slow and
+fast moved by less than 0.3% of A (worst 3.15% at fast and 300 mV). The case
+is kept as the corner ff_passives_high of signoff/peaksense.toml, where every
+all-corner row runs.
