@@ -14,7 +14,8 @@ the margin.
 **Cause.** After a rise, M1 conducts only near the crests, and the hold node
 makes its last approach with the time constant C1 n UT / It. The high MIM
 model raises C1, and the hot corner raises n UT, so this corner is the slowest
-of all. With 1.5 pF and a 1 uA tail the constant is close to 60 ns there.
+of all. With about 1.65 pF, n UT near 40 mV and a 1 uA tail, the constant is about
+65 ns there.
 
 **Fix.** Both rectifier tails carry 1.5 uA (W = 6, L = 3, two fingers), so the
 ratio of M1 to M2 current is unchanged and the Bessel cancellation stays
