@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout sim check tests clean
+.PHONY: all netlist layout sim crossings check tests clean
 
 all: netlist layout
 
@@ -31,16 +31,18 @@ build/xschem/%.spice: cells/%.sch
 # layouts
 # ------------------------------------------------------------------------------
 # Each script draws its cell into the working folder and writes CELL.mag and
-# CELL.gds. The old GDS is removed first, because Magic ends with status 0 even
-# when a script stops on an error.
+# CELL.gds. The old files are removed first and the log is read for errors,
+# because Magic ends with status 0 even when a script stops on an error, and
+# load would read back an old CELL.mag whose generated devices were not saved.
 
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../$< < /dev/null > $*.log 2>&1
+	@! grep -q '^Error' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $<"; exit 1; }
 
 # ------------------------------------------------------------------------------
@@ -49,6 +51,13 @@ build/layout/%.gds: layout/%.tcl
 
 sim: netlist
 	signoff sim signoff/peaksense.toml detect --corner tt --at amp=0.4
+
+# ------------------------------------------------------------------------------
+# crossing runs, outside CI, recorded in runs/crossings.md
+# ------------------------------------------------------------------------------
+
+crossings: netlist layout
+	sh runs/crossings.sh
 
 # ------------------------------------------------------------------------------
 # sign-off and tests

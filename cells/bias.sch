@@ -42,7 +42,7 @@ C {lab_pin.sym} 380 -180 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 420 -150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 420 -180 0 0 {name=l16 lab=vss}
 T {off: shunts ibias, NMOS tails go dark} 460 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=RNB W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -300 0 0 {name=RNB L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 700 -270 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 680 -300 0 0 {name=l19 lab=vss}
@@ -88,21 +88,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 80 0 0 {name=CVB model=cap_mim_m3_1 W=50 L
 C {lab_pin.sym} 700 50 0 0 {name=l42 lab=vb}
 C {lab_pin.sym} 700 110 0 0 {name=l43 lab=vss}
 T {5.2 pF decoupling} 740 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=RIN W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 200 0 0 {name=RIN L=44.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 170 0 0 {name=l44 lab=vb}
 C {lab_pin.sym} 700 230 0 0 {name=l45 lab=in}
 C {lab_pin.sym} 680 200 0 0 {name=l46 lab=vss}
 T {R_in 46 k, under the 50 k bound} 740 200 0 0 0.2 0.2 {}
 
 T {input DC level for the OUTN follower} 400 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 400 460 0 0 {name=RDC1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 460 0 0 {name=RDC1 L=44.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 430 0 0 {name=l47 lab=in}
 C {lab_pin.sym} 400 490 0 0 {name=l48 lab=dcmid}
 C {lab_pin.sym} 380 460 0 0 {name=l49 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 460 0 0 {name=CDC1 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 430 0 0 {name=l50 lab=dcmid}
 C {lab_pin.sym} 550 490 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 460 0 0 {name=RDC2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 460 0 0 {name=RDC2 L=44.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 430 0 0 {name=l52 lab=dcmid}
 C {lab_pin.sym} 700 490 0 0 {name=l53 lab=vdc}
 C {lab_pin.sym} 680 460 0 0 {name=l54 lab=vss}

@@ -58,11 +58,11 @@ T {The load's W/L at the load's current: the stage node} 860 -200 0 0 0.2 0.2 {}
 T {balances at the mirror voltage, whatever VO is.} 860 -180 0 0 0.2 0.2 {}
 
 T {Miller compensation} 800 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 800 40 0 0 {name=RZ W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 40 0 0 {name=RZ L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 10 0 0 {name=l31 lab=stage}
 C {lab_pin.sym} 800 70 0 0 {name=l32 lab=zero}
 C {lab_pin.sym} 780 40 0 0 {name=l33 lab=vss}
-T {20 k: zero moved into the left half-plane} 840 40 0 0 0.2 0.2 {}
+T {25 k: zero moved into the left half-plane} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 160 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 130 0 0 {name=l34 lab=zero}
 C {lab_pin.sym} 800 190 0 0 {name=l35 lab=out}

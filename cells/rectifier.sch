@@ -27,10 +27,10 @@ C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -60 0 0 {name=l8 lab=vss}
 T {1.5 uA tail: sets the hold node's final approach; L = 3 for matching} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 80 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 80 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 50 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 0 110 0 0 {name=l10 lab=vss}
-T {1.5 pF hold: 10 mV ripple at 100 MHz, 38 ns final approach} 40 80 0 0 0.2 0.2 {}
+T {1.25 pF hold: 12 mV ripple at 100 MHz, 32 ns final approach} 40 80 0 0 0.2 0.2 {}
 
 T {replica} 500 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=M2 L=0.5 W=10 nf=2 model=nfet_01v8 spiceprefix=X}

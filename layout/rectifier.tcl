@@ -1,0 +1,209 @@
+# ------------------------------------------------------------------------------
+# rectifier.tcl  rectifier core layout
+# ------------------------------------------------------------------------------
+
+# Start from an empty cell: load would read back the rectifier.mag of an
+# earlier run, whose generated devices were never saved.
+file delete -force rectifier.mag
+drc off
+snap internal
+load rectifier
+
+# ------------------------------------------------------------------------------
+# finger order
+# ------------------------------------------------------------------------------
+# One nf 1 device a finger, left to right, each with the strap its source
+# lands on. M2 sits on M1's centroid, the tails are A B B A.
+
+set main_row {
+    dummy vss
+    m1 s1  m1 s1  m1 s1  m1 s1  m1 s1
+    m2 s2
+    m1 s1  m1 s1  m1 s1  m1 s1  m1 s1
+    m1 s1  m1 s1  m1 s1  m1 s1  m1 s1
+    m2 s2
+    m1 s1  m1 s1  m1 s1  m1 s1  m1 s1
+    dummy vss
+}
+set tail_row {
+    dummy vss  mt1 vss  mt2 vss  mt2 vss  mt1 vss  dummy vss
+}
+
+# gate and drain nets
+array set gate  {m1 in   m2 vo   mt1 nbias  mt2 nbias  dummy vss}
+array set drain {m1 vdd  m2 vdd  mt1 s1     mt2 s2     dummy vss}
+
+# ------------------------------------------------------------------------------
+# floorplan (um)
+# ------------------------------------------------------------------------------
+
+set main_x     2.0
+set main_pitch 1.5
+set tail_gap   1.4
+set tail_pitch 4.0
+set row_y      31.3
+
+# horizontal metal2 straps: bottom edge, 0.5 um wide
+array set strap {vss 27.25  s1 28.3  s2 29.35  vdd 30.4  nbias 35.2  in 37.2  vo 38.1}
+
+set ring_width 0.6
+set ring_top   39.2
+set cap_top    26.9
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# via1 centred at x, y, with metal1 grown to hold it
+proc via1 {x y} {
+    rect m1   [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal1 column from y_from down or up to a strap, with its via1
+proc drop {x y_from net} {
+    global strap
+    set y [expr {$strap($net) + 0.25}]
+    rect m1 [expr {$x - 0.115}] [expr {min($y, $y_from)}] [expr {$x + 0.115}] [expr {max($y, $y_from)}]
+    via1 $x $y
+}
+
+# substrate tap stripe: tap, licon, li, mcon and metal1
+proc tap {x0 y0 x1 y1} {
+    rect psd  $x0 $y0 $x1 $y1
+    rect li   $x0 $y0 $x1 $y1
+    rect m1   $x0 $y0 $x1 $y1
+    rect psc  [expr {$x0 + 0.17}] [expr {$y0 + 0.17}] [expr {$x1 - 0.17}] [expr {$y1 - 0.17}]
+    rect mcon [expr {$x0 + 0.17}] [expr {$y0 + 0.17}] [expr {$x1 - 0.17}] [expr {$y1 - 0.17}]
+}
+
+# One finger with its lower left corner at x, y. Every other finger has its
+# drain on the right, so that neighbours face each other with the same net.
+# Stripe and gate contact offsets are those of the kit's generator with
+# guard 0 and the gate contact on top.
+proc finger {name device source w l x y flip} {
+    global gate drain ring_top
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 \
+        guard 0 topc 1 botc 0
+    set stripe_y [expr {$y + 0.13}]
+    set left  [expr {$x + 0.145}]
+    set right [expr {$x + $l + 0.435}]
+    if {$flip} {lassign [list $right $left] left right}
+    drop $left  $stripe_y $drain($device)
+    drop $right $stripe_y $source
+    set gate_x [expr {$x + 0.29 + $l / 2.0}]
+    set gate_y [expr {$y + $w + 0.29}]
+    if {$device eq "dummy"} {
+        rect m1 [expr {$gate_x - 0.15}] $gate_y [expr {$gate_x + 0.15}] [expr {$ring_top + 0.3}]
+    } else {
+        drop $gate_x $gate_y $gate($device)
+    }
+}
+
+# MIM capacitor with its top edge at cap_top. The top plate is reached on
+# metal4 from a via stack on the net's strap, and the stack keeps 1.34 um of
+# metal3 clearance from the MIM edge (capm.11).
+proc capacitor {name size x net} {
+    global cap_top strap
+    set y [expr {$cap_top - $size - 0.4}]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+
+    # top plate
+    set stack_x [expr {$x + 4.0}]
+    set stack_y [expr {$strap($net) + 0.25}]
+    rect m3   [expr {$stack_x - 0.6}] [expr {$stack_y - 0.3}] [expr {$stack_x + 0.6}] [expr {$stack_y + 0.3}]
+    rect via2 [expr {$stack_x - 0.44}] [expr {$stack_y - 0.14}] [expr {$stack_x - 0.16}] [expr {$stack_y + 0.14}]
+    rect via3 [expr {$stack_x + 0.1}] [expr {$stack_y - 0.16}] [expr {$stack_x + 0.42}] [expr {$stack_y + 0.16}]
+    rect m4   [expr {$stack_x + 0.05}] [expr {$cap_top - 1.0}] [expr {$stack_x + 0.47}] [expr {$stack_y + 0.25}]
+
+    # bottom plate to the vss strap
+    set via_y [expr {$strap(vss) + 0.25}]
+    rect m3 [expr {$x + 5.0}] [expr {$cap_top - 0.1}] [expr {$x + 6.5}] [expr {$via_y + 0.3}]
+    rect via2 [expr {$x + 5.2}] [expr {$via_y - 0.14}] [expr {$x + 5.48}] [expr {$via_y + 0.14}]
+    rect via2 [expr {$x + 6.02}] [expr {$via_y - 0.14}] [expr {$x + 6.3}] [expr {$via_y + 0.14}]
+}
+
+# ------------------------------------------------------------------------------
+# transistor rows
+# ------------------------------------------------------------------------------
+
+set x $main_x
+set index 0
+foreach {device source} $main_row {
+    finger main$index $device $source 5 0.5 $x $row_y [expr {$index % 2}]
+    set x [expr {$x + $main_pitch}]
+    incr index
+}
+set main_end [expr {$x - $main_pitch + 0.5 + 0.58}]
+
+set tail_x [expr {$main_end + $tail_gap}]
+set x $tail_x
+set index 0
+foreach {device source} $tail_row {
+    finger tail$index $device $source 3 3 $x $row_y [expr {$index % 2}]
+    set x [expr {$x + $tail_pitch}]
+    incr index
+}
+set tail_end [expr {$x - $tail_pitch + 3 + 0.58}]
+
+# ------------------------------------------------------------------------------
+# hold and replica capacitors
+# ------------------------------------------------------------------------------
+
+capacitor c1 25 5.0 s1
+capacitor c2 7 [expr {$tail_x + 7.0}] s2
+
+# ------------------------------------------------------------------------------
+# straps
+# ------------------------------------------------------------------------------
+
+set ring_right  [expr {$tail_end + 1.0}]
+set outer_right [expr {$ring_right + $ring_width}]
+set outer_top   [expr {$ring_top + $ring_width}]
+
+foreach {net x0 x1} [list \
+        vdd   $main_x $main_end \
+        in    $main_x $main_end \
+        vo    $main_x $main_end \
+        s1    $main_x $tail_end \
+        s2    $main_x $tail_end \
+        nbias $tail_x $tail_end \
+        vss   0       $outer_right] {
+    rect m2 $x0 $strap($net) $x1 [expr {$strap($net) + 0.5}]
+}
+via1 [expr {$ring_width / 2}] [expr {$strap(vss) + 0.25}]
+via1 [expr {$ring_right + $ring_width / 2}] [expr {$strap(vss) + 0.25}]
+
+# ------------------------------------------------------------------------------
+# substrate tap ring
+# ------------------------------------------------------------------------------
+
+tap 0 0 $outer_right $ring_width
+tap 0 $ring_top $outer_right $outer_top
+tap 0 0 $ring_width $outer_top
+tap $ring_right 0 $outer_right $outer_top
+
+# ------------------------------------------------------------------------------
+# ports
+# ------------------------------------------------------------------------------
+
+set number 1
+foreach net {vdd vss in vo s1 s2 nbias} {
+    set x [expr {$net eq "nbias" ? $tail_x : $main_x}]
+    set y $strap($net)
+    box ${x}um ${y}um [expr {$x + 0.5}]um [expr {$y + 0.5}]um
+    label $net c m2
+    port make $number
+    incr number
+}
+
+save rectifier
+gds write rectifier.gds
+quit -noprompt
