@@ -25,7 +25,7 @@ rose again to 227.4 ns, because the extracted C1 carries 64 fF more between
 its plates and S1 has about 35 fF of wiring inside the cell. C1 was then
 reduced from 27 x 27 to 25 x 25 um (1.25 pF), and the rise is 216.8 ns on the
 extracted rectifier and OTA (signoff sim of settle at ff_passives_high, commit
-of this note). The cost is 1 uA of supply and 12 mV of hold-node ripple at
+64765cb). The cost is 1 uA of supply and 12 mV of hold-node ripple at
 100 MHz instead of 7 mV. A 2 uA tail with the 1.5 pF hold would have settled
 in 197.6 ns but took detect_error at fast and 300 mV to +3.74%, against
 +3.05% for the smaller hold (scratch copies, extracted). The case is kept as
