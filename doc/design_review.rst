@@ -20,8 +20,10 @@ finding with its failing case, severity, fix and the bench and row that cover
 it. The figures of R1 to R8 are the plan review's calculations. Those of R9
 come from the runs named in failures/ota_output_headroom.rst and
 failures/fs_hot_crossing.rst, and those of R10 to R13 from the reviewer's
-single-bench runs on the schematic of commit 6c3377d. Every figure is from a
-schematic; no layout is drawn yet.
+single-bench runs on the schematic of commit 6c3377d. A review of the first
+landing and of the planned layout work added R14 to R19, and drawing the
+cells found R20. Figures of R14 to R20 name their runs. From R14 on, the
+rectifier and OTA are simulated as extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +117,8 @@ schematic; no layout is drawn yet.
      - The OTA is a two-stage amplifier. The PMOS-input five-transistor
        core drives an nfet common-source stage sized at the load mirror's
        current density, with a 12 uA PMOS load and 1.0 pF Miller
-       compensation through a 20 kohm res_high_po. The core's output then
+       compensation through a 20 kohm res_high_po (25 kohm since R20). The
+       core's output then
        sits at the mirror voltage whatever VO is, and the gain is 68 dB or
        more.
      - loop bench, rows ota_gain, headroom and loop_pm at every corner.
@@ -155,4 +158,68 @@ schematic; no layout is drawn yet.
      - Bench accuracy, no row broken
      - The loop bench combines voltage and current injection.
      - loop bench, row loop_pm.
-
+   * - R14
+     - 6 dB rise at ff, 1.98 V, 85 C with resistors and capacitors high:
+       245.3 ns against 250 on the schematic. The final approach C1 n UT /
+       It is slowest there, and routing on S1 adds to C1.
+     - Thin margin, misses settle_rise once drawn
+     - Rectifier tails at 1.5 uA and C1 at 1.25 pF
+       (failures/hold_node_approach.rst). The case is the corner
+       ff_passives_high of the sign-off configuration. The rise there is
+       216.8 ns on the extracted rectifier and OTA (signoff sim of settle,
+       commit 64765cb).
+     - settle bench, row settle_rise, and every all-corner row, at
+       ff_passives_high.
+   * - R15
+     - function, drift and startup had not been run at the crossings.
+     - Coverage of the crossings
+     - Run on the extracted core with detect, settle and loop by make
+       crossings, recorded in runs/crossings.md.
+     - Crossing runs (runs/crossings.md).
+   * - R16
+     - A fault that patches a layout script, built with make netlist
+       alone, would be judged on the unpatched GDS, so nothing would go
+       from pass to fail.
+     - Faults not caught
+     - make check depends on make layout, and every fault builds with make
+       netlist layout.
+     - Faults check of signoff/peaksense.toml (replica width, both views)
+       and signoff/rectifier.toml (one M1 finger's source on S2).
+   * - R17
+     - Deleting the drawn cells' wire-load parts would stop the loop bench,
+       which builds its own top level, and drop the only estimate of the
+       wiring between the rectifier and OTA cells.
+     - Breaks loop_pm, ota_gain and headroom
+     - One part, wires_core, keeps the wiring between the two cells and to
+       the input pin (30, 20, 15 and 15 fF on S1, S2, VO and in). The loop
+       bench uses it as the top level does.
+     - loop bench, rows loop_pm, ota_gain and headroom at every corner.
+   * - R18
+     - The top level included the four leaf netlists. ngspice keeps a
+       subcircuit's first definition, so a command bench, which signoff
+       does not clean, could run the schematic rectifier and OTA.
+     - Misses or falsely meets the model row
+     - The top level includes no leaf netlist. Every deck and command takes
+       its cells from signoff.
+     - Every bench of signoff/peaksense.toml. The model row, once built.
+   * - R19
+     - The crossings configuration includes the sign-off configuration and
+       already defined ff_passives_high, so adding that corner to the
+       sign-off configuration would define it twice and stop every crossing
+       run.
+     - Crossing runs stop
+     - The corner moved to the sign-off configuration and left
+       runs/crossings.toml.
+     - signoff validate and the crossing runs of runs/crossings.toml.
+   * - R20
+     - The drawn RZ extracts with the kit's 0.35 um high-po model, 24.9
+       kohm, where the schematic's width-scalable model gave 22.3 kohm. lvs
+       does not compare resistor bodies, so the mismatch passed it. The
+       bias cell's 50 um resistors would read 55.9 kohm, above the 50 kohm
+       bound on R_in.
+     - Schematic and extraction disagree
+     - Every high-po resistor of the schematic uses the 0.35 um model, with
+       the bias cell's lengths shortened to keep their values
+       (failures/poly_resistor_model.rst).
+     - loop bench, row loop_pm on the extracted OTA (67.9 degrees at fast,
+       signoff sim, commit 64765cb).

@@ -21,7 +21,7 @@ one, and the schematic had used the scalable one.
 **Fix.** Every high-po resistor of the schematic uses the 0.35 um model. RZ
 keeps its 22 um and is now 25 kohm, which moves the zero a little lower, and
 the loop's phase margin at fast is 67.9 degrees on the extracted OTA, against
-64.9 on the schematic before (signoff sim signoff/peaksense.toml loop
---corner fast, commits 64765cb and 573e0aa). The bias cell's resistors are shortened to
-keep their values: RNB from 20 to 18 um and R_in and both VDC sections from
-50 to 44.5 um.
+64.9 on the schematic before (signoff sim signoff/peaksense.toml loop --corner
+fast, commits 64765cb and 573e0aa). The bias cell's resistors are shortened to
+keep their values: RNB from 20 to 18 um and R_in and both VDC sections from 50
+to 44.5 um.

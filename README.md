@@ -3,9 +3,9 @@
 peaksense is the amplitude detector in the gain-control loop of a 2.4 GHz
 receiver on SKY130. It reports the peak A of a 300 to 500 mV tone as the
 differential voltage OUTP - OUTN, from one 1.62 to 1.98 V supply, over -40 to
-85 C, on 32 uA at typical.
+85 C, on 33 uA at typical.
 
-A subthreshold nfet_01v8 (M1, 20 fingers) rectifies the tone onto a 1.5 pF
+A subthreshold nfet_01v8 (M1, 20 fingers) rectifies the tone onto a 1.25 pF
 hold capacitor. A replica M2 of two fingers with an equal tail is driven by an
 OTA until its source matches the hold node. Its gate, VO, then sits at the
 input's DC level plus A, because the 10:1 width ratio cancels the
@@ -22,7 +22,7 @@ section 2, Detection principle.
 ```
             vdd
              |
- in ----+----+ M1 ---- S1 ----+---- C1 1.5 pF         +----------------+
+ in ----+----+ M1 ---- S1 ----+---- C1 1.25 pF        +----------------+
         |    (20 x 5/0.5)     |                       |   ota          |
         |                     +--------------------(+)| 5T core, lvt   |
         |                                             | pair, CS stage |---+-- VO
@@ -39,9 +39,14 @@ section 2, Detection principle.
                        VDC --- follower (same)                          --- outn
 ```
 
-The leaf cells are xschem schematics in cells/. The top level,
-spice/peaksense.spice, is hand-written SPICE and holds each leaf's estimated
-wire loads in a part of its own.
+The leaf cells are xschem schematics in cells/. The rectifier and the OTA
+are also drawn, by the Magic Tcl scripts in layout/, and every row of the
+detector simulates their extracted netlists (section 4). The bias cell and
+the followers stay schematic. The top level, spice/peaksense.spice, is
+hand-written SPICE. It includes no leaf netlist, because signoff supplies
+each cell, and it holds the estimated wire loads: the bias and follower
+cells' own wiring, and the wiring between the rectifier, the OTA and the
+input pin, which no layout holds yet.
 
 ## 2. Ports
 
@@ -65,41 +70,54 @@ low-pass.
 ## 3. Results
 
 The table below gives every row of the specification and of the project's own
-configuration. Every figure is from the schematic netlists with estimated wire
-loads and junction areas, from one run of `signoff run signoff/peaksense.toml`
-on commit 573e0aa (the CI configuration, corners tt, slow and fast). No layout
-is drawn yet, so no figure comes from an extracted netlist.
+configuration. The rectifier and OTA are their extracted layouts (capacitance
+only), and the bias cell and followers are schematics with estimated wire
+loads and junction areas. Each figure comes from `signoff sim
+signoff/peaksense.toml BENCH --corner CORNER`, one bench at one corner, at
+commit 64765cb. ff_passives_high is the project's own corner (ff, 1.98 V,
+85 C, resistors and capacitors high), where the hold node settles slowest.
 
-| Row               | Limit           | tt            | slow           | fast          | Status  |
-|-------------------|-----------------|---------------|----------------|---------------|---------|
-| function_tt       | -5 to 5 %       | -1.52         |                |               | met     |
-| function          | -5 to 5 %       | -1.52         | -2.31          | -0.66         | met     |
-| detect_error      | -5 to 5 %       | -2.65 to 1.29 | -3.03 to -0.16 | -2.25 to 2.91 | met     |
-| hf_vs_lf          | -2 to 2 %       | 0.15          |                |               | met     |
-| drift             | at most 12 mV   | 8.85          | 8.54           | 9.07          | met     |
-| offset_sigma      | at most 5 mV    | 3.17 (30 samples) |            |               | met     |
-| settle_rise       | at most 250 ns  | 194           | 194            | 196           | met     |
-| settle_fall       | at most 5000 ns | 471           | 508            | 441           | met     |
-| loop_pm           | at least 55 deg | 74.1          | 77.5           | 64.9          | met     |
-| supply_current    | at most 45 uA   | 31.8          |                |               | met     |
-| startup           | at most 10 us   | 4.01          | 4.22           | 3.40          | met     |
-| model             | -1.5 to 1.5 %   | not built     |                |               | pending |
-| stretch_200mv     | -10 to 10 %     | 8.06          | 4.84           | 11.67         | missed (stretch) |
-| stretch_5ghz      | -3 to 3 %       | 0.39          |                |               | met (stretch) |
-| detect_dc_coupled | -5 to 5 %       | -2.67 to 1.29 | -3.00 to -0.08 | -2.35 to 2.74 | met (own row) |
-| ota_gain          | at least 54 dB  | 82.9          | 83.5           | 81.1          | met (own row) |
-| headroom          | at least 50 mV  | 84            | 75             | 93            | met (own row) |
+| Row               | Limit           | tt            | slow           | fast          | ff_passives_high | Status  |
+|-------------------|-----------------|---------------|----------------|---------------|------------------|---------|
+| function_tt       | -5 to 5 %       | -1.74         |                |               |                  | met     |
+| function          | -5 to 5 %       | -1.74         | -2.67          | -0.73         | -0.41            | met     |
+| detect_error      | -5 to 5 %       | -2.97 to 1.19 | -3.45 to -0.48 | -2.45 to 3.05 | -2.01 to 3.33    | met     |
+| hf_vs_lf          | -2 to 2 %       | 0.14          |                |               |                  | met     |
+| drift             | at most 12 mV   | 9.32          | 9.20           | 9.40          | 9.14             | met     |
+| offset_sigma      | at most 5 mV    | 2.49 (30 samples) |            |               |                  | met     |
+| settle_rise       | at most 250 ns  | 168           | 186            | 167           | 217              | met     |
+| settle_fall       | at most 5000 ns | 352           | 381            | 332           | 402              | met     |
+| loop_pm           | at least 55 deg | 76.3          | 76.2           | 67.9          | 79.8             | met     |
+| supply_current    | at most 45 uA   | 32.6          |                |               |                  | met     |
+| startup           | at most 10 us   | 4.15          | 4.43           | 3.59          | 4.71             | met     |
+| model             | -1.5 to 1.5 %   | not built     |                |               |                  | pending |
+| stretch_200mv     | -10 to 10 %     | 8.28          | 4.68           | 12.33         | 12.29            | missed (stretch) |
+| stretch_5ghz      | -3 to 3 %       | 0.43          |                |               |                  | met (stretch) |
+| detect_dc_coupled | -5 to 5 %       | -3.05 to 1.07 | -3.49 to -0.48 | -2.62 to 2.72 | -2.04 to 3.34    | met (own row) |
+| ota_gain          | at least 54 dB  | 82.8          | 83.4           | 80.8          | 80.8             | met (own row) |
+| headroom          | at least 50 mV  | 84            | 75             | 93            | 93               | met (own row) |
 
 A range gives the least and the greatest value over the row's amplitudes
 (300, 400 and 500 mV). Each other figure is the worst over the row's runs. The
-function rows take the worse of 2.4 GHz and 100 MHz. The run ends in SIGNOFF
-OPEN: the model row and the parts not built yet are listed in signoff/pending.
+function rows take the worse of 2.4 GHz and 100 MHz. At tt and 400 mV the
+2.4 GHz error is -1.61% and the 100 MHz error -1.74%. In signoff's table every
+row reads "met on the schematic", because the bias cell and the followers
+are not drawn. CRMARK
 
-detect, settle and loop were also run at eight crossings of process, supply,
-temperature and passives (runs/crossings.md). From 300 to 500 mV they read
--3.56% to +3.82%, the 6 dB rise settles in 245 ns or less, and every crossing
-keeps 75 mV or more of headroom, 67 degrees or more of phase margin and 68.8
-dB or more of OTA gain.
+The drawn cells have configurations of their own, each signed off at tt, slow
+and fast on its extraction with drc, lvs and pex.
+
+| Configuration         | Own row         | Limit            | tt    | slow  | fast  |
+|-----------------------|-----------------|------------------|-------|-------|-------|
+| signoff/rectifier.toml | replica_cancel | -5 to 15 % of A  | 2.73 to 7.89 | -0.30 to 2.66 | 5.73 to 13.01 |
+| signoff/ota.toml      | ota_block_gain  | at least 54 dB   | 83.5  | 83.7  | 82.3  |
+
+replica_cancel is the replica gate at balance less VB + A, with the input held
+at the DC level that gives M1 the mean current of a tone of amplitude A. It
+holds n·UT at 35 mV, so it reads above the transient detection error, and
+more so when hot. A replica drawn at M1's width reads -16 to -23%. The
+figures come from `signoff sim` of each configuration's bench at each corner,
+at commit 64765cb.
 
 ## 4. Use
 
