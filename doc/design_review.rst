@@ -118,9 +118,8 @@ rectifier and OTA are simulated as extracted layouts.
        core drives an nfet common-source stage sized at the load mirror's
        current density, with a 12 uA PMOS load and 1.0 pF Miller
        compensation through a 20 kohm res_high_po (25 kohm since R20). The
-       core's output then
-       sits at the mirror voltage whatever VO is, and the gain is 68 dB or
-       more.
+       core's output then sits at the mirror voltage whatever VO is, and
+       the gain is 68 dB or more.
      - loop bench, rows ota_gain, headroom and loop_pm at every corner.
        settle bench, row settle_rise. Crossing runs of detect and loop.
    * - R10
