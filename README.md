@@ -102,7 +102,15 @@ A range gives the least and the greatest value over the row's amplitudes
 function rows take the worse of 2.4 GHz and 100 MHz. At tt and 400 mV the
 2.4 GHz error is -1.61% and the 100 MHz error -1.74%. In signoff's table every
 row reads "met on the schematic", because the bias cell and the followers
-are not drawn. CRMARK
+are not drawn.
+
+detect, settle, loop, function, drift and startup were also run on the
+extracted core at seven more crossings of process, supply, temperature and
+passives (runs/crossings.md, commit 64765cb). From 300 to 500 mV they read
+-3.92% to +3.76%, the 6 dB rise settles in 226 ns or less, drift is 9.72 mV or
+less, start-up takes 4.80 us or less, and every crossing keeps 75 mV or more
+of headroom, 69 degrees or more of phase margin and 66.6 dB or more of OTA
+gain.
 
 The drawn cells have configurations of their own, each signed off at tt, slow
 and fast on its extraction with drc, lvs and pex.
@@ -119,7 +127,36 @@ more so when hot. A replica drawn at M1's width reads -16 to -23%. The
 figures come from `signoff sim` of each configuration's bench at each corner,
 at commit 64765cb.
 
-## 4. Use
+## 4. Layout
+
+The rectifier and the OTA are drawn from the kit's device generators by
+layout/rectifier.tcl and layout/ota.tcl. Each script places its devices in
+rows, one generator call a finger, and draws the straps, taps and labels.
+Matching is set by the finger order, given in the table below.
+
+| Cell      | Devices                | Order (left to right)                         |
+|-----------|------------------------|-----------------------------------------------|
+| rectifier | M1, M2 (5/0.5 fingers) | D, 5 M1, M2, 10 M1, M2, 5 M1, D               |
+| rectifier | tails (3/3 fingers)    | D, T1, T2, T2, T1, D                          |
+| ota       | pair (10/2.5 fingers)  | D, A, B, B, A, A, B, B, A, D                  |
+| ota       | load (8/4 fingers)     | D, A, B, B, A, D                              |
+
+D is a dummy with every terminal on its own supply, which lvs drops. M2 sits
+on M1's centroid, so a gradient along the row moves both alike. Alternate
+fingers of the rectifier row are mirrored, so that neighbours share a net,
+which about halves the coupling from S1 to vdd. C1, C2 and Cc are the kit's MIM
+capacitor and RZ is the kit's 0.35 um high-po resistor. Every port is
+labelled on metal in the cell's top, and the OTA's inner nets tail, mirror,
+stage and zero are labelled too, because benches probe them.
+
+signoff/rectifier.toml and signoff/ota.toml sign each cell off on its own:
+zero drc errors in Magic's full rules and the kit's KLayout deck, an lvs
+match, and an own row on the extracted cell (section 3). Two faults are
+planted as patches (tests/faults/). One gives M2 the width of M1 in the
+schematic and the layout alike, so lvs still matches and function_tt fails.
+The other puts one M1 finger's source on the S2 strap, which lvs catches.
+
+## 5. Use
 
 The project needs these tools on PATH, with the kit under PDK_ROOT:
 
@@ -127,27 +164,32 @@ The project needs these tools on PATH, with the kit under PDK_ROOT:
   signed off. While rows stand in signoff/pending the verdict is
   `SIGNOFF OPEN`.
 - xschem, for the leaf netlists, and ngspice 45.
+- Magic, for the layouts, with netgen and KLayout, which signoff calls for
+  extraction, lvs and drc.
 - GNU make, patch and awk, and Python 3 with pytest (.ci/run installs
   pytest 8.3.4).
 
-The two commands are:
+The commands are:
 
 ```
-make sim      # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude, OUTP - OUTN, error in %
-make check    # netlists from source, tests, signoff run on each configuration in signoff/
+make sim        # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude, OUTP - OUTN, error in %
+make layout     # build/layout/rectifier.gds and ota.gds from the Magic scripts
+make check      # netlists and layouts from source, tests, signoff run on each configuration in signoff/
+make crossings  # detect, settle, loop, function, drift and startup at the crossings, outside CI
 ```
 
 `make sim` prints `amp_pin` (the pin's positive peak above its mean),
 `out_avg` (OUTP - OUTN averaged over the last 100 ns) and `error_pct`.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Path        | Contents                                                  |
 |-------------|-----------------------------------------------------------|
 | cells/      | leaf schematics: bias, rectifier, ota, followers           |
+| layout/     | Magic Tcl scripts of the drawn rectifier and OTA           |
 | spice/      | hand-written top level and wire-load parts                |
 | benches/    | ngspice testbenches, one per figure group, and their shared measurements in benches/measure/ |
-| signoff/    | sign-off configuration, locked limits copy, pending list  |
+| signoff/    | sign-off configurations (detector, rectifier, OTA), locked limits copy, pending list |
 | runs/       | configuration for the corner crossings, run outside CI, and its records |
-| tests/      | netlist test, measurement tests on signals with known answers (decks in tests/cases/), planted fault |
+| tests/      | netlist test, measurement tests on signals with known answers (decks in tests/cases/), planted faults |
 | doc/        | operating point, design review record, design failures    |
