@@ -31,10 +31,9 @@ dc vinp 0.397 0.403 1u
 
 * input at VO = VB + 400 mV, and the slope there
 let excess = v(out) - v(vb) - 0.4
-let slope = deriv(v(out))
-meas dc vin_at when excess=0
-meas dc slope_at find slope at=vin_at
-let gain_db = db(slope_at)
+.endc
+.include benches/measure/dc_gain.inc
+.control
 print gain_db
 .endc
 .end

@@ -38,10 +38,11 @@ reset
 save s1 s2 vb amplitude
 dc vvo 0 1.8 0.1m
 let balance = v(s1) - v(s2)
-meas dc vo_balance when balance=0
 let vb_level = v(vb)[0]
 let amp_level = v(amplitude)[0]
-let cancel_error_pct = 100 * (vo_balance - vb_level - amp_level) / amp_level
+.endc
+.include benches/measure/balance.inc
+.control
 let vb_mv = 1000 * vb_level
 let s1_mv = 1000 * v(s1)[0]
 print vb_mv s1_mv

@@ -85,3 +85,34 @@ def test_loop_gain_of_a_two_pole_loop():
 def test_loop_gain_without_current_run_fails():
     with pytest.raises(FigureError):
         figure(run_case("loop_gain_missing.sp"), "pm_deg")
+
+
+# replica balance
+
+def test_balance_of_a_linear_replica():
+    log = run_case("balance_linear.sp")
+    assert figure(log, "vo_balance") == pytest.approx(1.05, abs=1e-3)
+    assert figure(log, "cancel_error_pct") == pytest.approx(12.5, abs=0.3)
+
+
+def test_balance_without_crossing_fails():
+    with pytest.raises(FigureError):
+        figure(run_case("balance_missing.sp"), "cancel_error_pct")
+
+
+# DC gain
+
+def test_dc_gain_of_a_60_db_amplifier():
+    log = run_case("dc_gain_rising.sp")
+    assert figure(log, "input_at") == pytest.approx(0.4, abs=1e-5)
+    assert figure(log, "gain_db") == pytest.approx(60.0, abs=0.1)
+
+
+def test_dc_gain_of_an_inverting_amplifier_fails():
+    with pytest.raises(FigureError):
+        figure(run_case("dc_gain_falling.sp"), "gain_db")
+
+
+def test_dc_gain_without_target_fails():
+    with pytest.raises(FigureError):
+        figure(run_case("dc_gain_missing.sp"), "gain_db")
