@@ -106,6 +106,18 @@ proc finger {name device source w l x y flip} {
     }
 }
 
+# One row of fingers from x; returns the right edge of its last diffusion.
+proc row {prefix order w l x pitch} {
+    global row_y
+    set index 0
+    foreach {device source} $order {
+        finger $prefix$index $device $source $w $l $x $row_y [expr {$index % 2}]
+        set x [expr {$x + $pitch}]
+        incr index
+    }
+    expr {$x - $pitch + $l + 0.58}
+}
+
 # MIM capacitor with its top edge at cap_top. The top plate is reached on
 # metal4 from a via stack on the net's strap, and the stack keeps 1.34 um of
 # metal3 clearance from the MIM edge (capm.11).
@@ -134,24 +146,9 @@ proc capacitor {name size x net} {
 # transistor rows
 # ------------------------------------------------------------------------------
 
-set x $main_x
-set index 0
-foreach {device source} $main_row {
-    finger main$index $device $source 5 0.5 $x $row_y [expr {$index % 2}]
-    set x [expr {$x + $main_pitch}]
-    incr index
-}
-set main_end [expr {$x - $main_pitch + 0.5 + 0.58}]
-
-set tail_x [expr {$main_end + $tail_gap}]
-set x $tail_x
-set index 0
-foreach {device source} $tail_row {
-    finger tail$index $device $source 3 3 $x $row_y [expr {$index % 2}]
-    set x [expr {$x + $tail_pitch}]
-    incr index
-}
-set tail_end [expr {$x - $tail_pitch + 3 + 0.58}]
+set main_end [row main $main_row 5 0.5 $main_x $main_pitch]
+set tail_x   [expr {$main_end + $tail_gap}]
+set tail_end [row tail $tail_row 3 3 $tail_x $tail_pitch]
 
 # ------------------------------------------------------------------------------
 # hold and replica capacitors
