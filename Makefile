@@ -10,9 +10,16 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout sim crossings check tests clean
+.PHONY: all packages netlist layout sim crossings model-sweep datasheet check tests clean
 
 all: netlist layout
+
+# ------------------------------------------------------------------------------
+# Python packages of the model, plots and tests, pinned
+# ------------------------------------------------------------------------------
+
+packages:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # netlists
@@ -49,7 +56,7 @@ build/layout/%.gds: layout/%.tcl
 # main simulation: 400 mV at 2.4 GHz, typical corner
 # ------------------------------------------------------------------------------
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/peaksense.toml detect --corner tt --at amp=0.4
 
 # ------------------------------------------------------------------------------
@@ -60,16 +67,27 @@ crossings: netlist layout
 	sh runs/crossings.sh
 
 # ------------------------------------------------------------------------------
+# model sweep and datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+# The sweep writes runs/model_sweep.md and .csv; the curves read the .csv.
+
+model-sweep: packages netlist layout
+	python3 -m model.sweep --record
+
+datasheet: packages netlist layout
+	python3 doc/plots.py
+
+# ------------------------------------------------------------------------------
 # sign-off and tests
 # ------------------------------------------------------------------------------
 
-check: netlist layout tests
+check: packages netlist layout tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-tests: netlist
+tests: packages netlist
 	sh tests/netlists.sh $(NETLISTS)
 	python3 -m pytest -q tests
 

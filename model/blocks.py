@@ -1,0 +1,285 @@
+# ------------------------------------------------------------------------------
+# blocks.py  block simulations that fit the model
+# ------------------------------------------------------------------------------
+"""Each fit is simulated at the corner of the header and netlist that signoff
+gives the command, so the cells are those signed off: the extraction of a
+drawn cell and the schematic of the others."""
+import math
+import os
+from pathlib import Path
+
+from . import spice
+from .law import Fits, thermal_voltage
+
+# ------------------------------------------------------------------------------
+# shared deck parts
+# ------------------------------------------------------------------------------
+
+OPENING = """\
+peaksense model, @TITLE@
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/peaksense.spice
+"""
+
+# Supply and reference as in the harness. The bias cell's input tap stays on
+# its own node, so R_in carries no DC and VB and VDC sit where a coupled tone
+# leaves them.
+BIAS = """\
+vsup   vdd 0 {vdd}
+iref   0 ibias 2u
+rref   ibias 0 100meg
+ven    en 0 {vdd}
+xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
+xwbias 0 ibias tap vb vdc nbias pbias wires_bias
+"""
+
+
+def fill(text, **values):
+    for name, value in values.items():
+        text = text.replace(f"@{name.upper()}@", str(value))
+    if "@" in text.replace("$&", ""):
+        left = text[text.index("@"):].split("@")[1]
+        raise ValueError(f"deck template: @{left}@ is not filled")
+    return text
+
+
+class Corner:
+    """The run's corner, from the environment that signoff sets."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        try:
+            self.header = environment["SIGNOFF_HEADER"]
+            self.netlist = environment["SIGNOFF_NETLIST"]
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.temperature = float(environment["SIGNOFF_TEMP"])
+            self.name = environment["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            raise RuntimeError(f"{missing.args[0]} is not set; run under signoff") from None
+        except ValueError:
+            raise RuntimeError("SIGNOFF_TEMP is not a number") from None
+        for path in (self.header, self.netlist):
+            if not Path(path).is_file():
+                raise RuntimeError(f"{path} does not exist")
+
+    def deck(self, title, body, **values):
+        opening = fill(OPENING, title=title, header=self.header,
+                       netlist=self.netlist, root=spice.ROOT)
+        return opening + fill(body, **values)
+
+    def run(self, name, title, body, **values):
+        return spice.run(self.deck(title, body, **values), self.folder / name, name)
+
+
+# ------------------------------------------------------------------------------
+# rectifier: slope factor, hold level, DC-equivalent gate and tails
+# ------------------------------------------------------------------------------
+# M2's gate is held at VB + A, where the loop puts it. n is the inverse slope
+# of S2 against VO there. M1's gate is then swept for the level at which S1
+# meets S2, which is where M1 carries its tail current at the same source.
+
+REPLICA = BIAS + """\
+xrect  vdd 0 in vo s1 s2 nbias rectifier
+.param gate = 0.5
+.param replica = 1.0
+vin   in 0 {gate}
+vvo   vo 0 {replica}
+
+.control
+set num_threads=1
+op
+let replica_level = v(vb) + @AMPLITUDE@
+let low = replica_level - 2m
+let high = replica_level + 2m
+let gate_low = v(vb) - 0.05
+let gate_high = replica_level + 0.05
+set operating_point = $curplot
+alterparam replica = $&replica_level
+reset
+
+* slope at VO = VB + A
+dc vvo $&low $&high 2m
+let source_level = v(s2)[1]
+let slope_factor = 4m / (v(s2)[2] - v(s2)[0])
+set slope_run = $curplot
+
+* M1's gate at S1 = S2
+setplot $operating_point
+dc vin $&gate_low $&gate_high 0.2m
+let source_level = {$slope_run}.source_level
+let slope_factor = {$slope_run}.slope_factor
+let vb_level = {$operating_point}.v(vb)
+meas dc gate_level when v(s1)=$&source_level
+let replica_offset = {$operating_point}.replica_level - gate_level
+print vb_level source_level slope_factor gate_level replica_offset
+.endc
+.end
+"""
+
+TAILS = BIAS + """\
+xrect  vdd 0 0 0 s1 s2 nbias rectifier
+vs1   s1 0 @LEVEL@
+vs2   s2 0 @LEVEL@
+
+.control
+set num_threads=1
+op
+let tail_rectifier_ua = -1e6 * i(vs1)
+let tail_replica_ua = -1e6 * i(vs2)
+let tail_ratio = i(vs2) / i(vs1)
+print tail_rectifier_ua tail_replica_ua tail_ratio
+.endc
+.end
+"""
+
+# ------------------------------------------------------------------------------
+# OTA offset with its output held at VB + A
+# ------------------------------------------------------------------------------
+# The offset is the input difference at which the OTA gives no current into
+# the held output, read on a 20 uV grid.
+
+OTA = BIAS + """\
+xota  vdd 0 inp inn out pbias ota
+vinn  inn 0 @LEVEL@
+vinp  inp inn 0
+vout  out 0 @OUTPUT@
+
+.control
+set num_threads=1
+dc vinp -20m 20m 20u
+meas dc ota_offset when i(vout)=0
+let ota_offset_uv = 1e6 * ota_offset
+print ota_offset_uv
+.endc
+.end
+"""
+
+# ------------------------------------------------------------------------------
+# followers with their gates at VDC and VDC + A
+# ------------------------------------------------------------------------------
+
+FOLLOWERS = BIAS + """\
+xfol  vdd 0 gate vdc outp outn nbias followers
+xwfol 0 gate vdc outp outn wires_followers
+vgate gate vdc @AMPLITUDE@
+.include @ROOT@/benches/loads.sp
+
+.control
+set num_threads=1
+op
+let follower_difference_mv = 1000 * (@AMPLITUDE@ - (v(outp) - v(outn)))
+print follower_difference_mv
+.endc
+.end
+"""
+
+# ------------------------------------------------------------------------------
+# feedthrough onto the hold node, loop closed at the DC-equivalent input
+# ------------------------------------------------------------------------------
+
+LOOP = BIAS + """\
+xrect  vdd 0 in vo s1 s2 nbias rectifier
+xota   vdd 0 s1 s2 vo pbias ota
+xfol   vdd 0 vo vdc outp outn nbias followers
+xwcore 0 in vo s1 s2 wires_core
+xwfol  0 vo vdc outp outn wires_followers
+.include @ROOT@/benches/loads.sp
+vin   source 0 dc @GATE@ ac 1
+rsrc  source in 50
+"""
+
+FEEDTHROUGH = LOOP + """\
+.control
+set num_threads=1
+op
+let vo_mv = 1000 * v(vo)
+let s1_mv = 1000 * v(s1)
+print vo_mv s1_mv
+ac lin 1 @FREQUENCY@ @FREQUENCY@
+let feedthrough = mag(v(s1) / v(in))
+print feedthrough
+.endc
+.end
+"""
+
+
+def fit(corner, amplitude, frequency):
+    """Fits at one corner for a tone of amplitude A at the given carrier."""
+    if not amplitude > 0 or not frequency > 0:
+        raise ValueError("amplitude and frequency must be positive")
+    logs = {"replica": corner.run("replica", "replica fits", REPLICA, amplitude=amplitude)}
+    level = spice.figure(logs["replica"], "source_level")
+    vb = spice.figure(logs["replica"], "vb_level")
+    gate = spice.figure(logs["replica"], "gate_level")
+
+    logs["tails"] = corner.run("tails", "tail currents", TAILS, level=level)
+    logs["ota"] = corner.run("ota", "OTA offset", OTA, level=level, output=vb + amplitude)
+    logs["followers"] = corner.run("followers", "follower difference", FOLLOWERS,
+                                   amplitude=amplitude, root=spice.ROOT)
+    logs["feedthrough"] = corner.run("feedthrough", "feedthrough", FEEDTHROUGH,
+                                     gate=gate, frequency=frequency, root=spice.ROOT)
+    return assemble(logs, corner.temperature)
+
+
+def assemble(logs, temperature):
+    """Fits and the levels they were taken at, from the block runs' logs."""
+    replica = logs["replica"]
+    slope_factor = spice.figure(replica, "slope_factor")
+    n_ut = slope_factor * thermal_voltage(temperature)
+    fits = Fits(
+        slope_factor=slope_factor,
+        density_ratio=math.exp(spice.figure(replica, "replica_offset") / n_ut),
+        feedthrough=spice.figure(logs["feedthrough"], "feedthrough"),
+        ota_offset=1e-6 * spice.figure(logs["ota"], "ota_offset_uv"),
+        follower_difference=1e-3 * spice.figure(logs["followers"], "follower_difference_mv"),
+        temperature=temperature,
+    )
+    levels = {
+        "vb_level": spice.figure(replica, "vb_level"),
+        "gate_level": spice.figure(replica, "gate_level"),
+        "hold_level": spice.figure(replica, "source_level"),
+        "tail_ratio": spice.figure(logs["tails"], "tail_ratio"),
+    }
+    return fits, levels
+
+
+# ------------------------------------------------------------------------------
+# whole detector, as the function bench runs it at its high carrier
+# ------------------------------------------------------------------------------
+# Only the row's amp and freq from the header set the tone. The model is then
+# fitted and evaluated at the amplitude that this run measures at the pin.
+
+DETECTOR = """\
+.include @ROOT@/benches/harness.sp
+
+* RF source: 50 ohm behind the 2 pF coupling capacitor
+.param gain = {1.075 + 0.0145*freq/1e9}
+vrf   rf 0 sin(0 {amp*gain} {freq})
+rsrc  rf rfs 50
+xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* start near steady state
+.ic v(xdut.s1)={amp-0.1} v(xdut.s2)={amp-0.1} v(xdut.vo)={amp+0.5}
+
+.control
+set num_threads=1
+save in outp outn
+tran 2p 400n 0 2p
+let pin = v(in)
+let detected = v(outp) - v(outn)
+let window_from = 300n
+let window_to = 400n
+.endc
+.include @ROOT@/benches/measure/amplitude.inc
+.control
+print amp_pin out_avg error_pct
+.endc
+.end
+"""
+
+
+def transistors(corner):
+    """Pin amplitude, detected value and error of the whole detector."""
+    log = corner.run("detector", "whole detector", DETECTOR, root=spice.ROOT)
+    return {name: spice.figure(log, name) for name in ("amp_pin", "out_avg", "error_pct")}

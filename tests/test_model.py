@@ -1,0 +1,190 @@
+# ------------------------------------------------------------------------------
+# test_model.py  model equations, fit assembly and noise check
+# ------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import pytest
+
+from figures import ROOT
+from model import law, noise
+from model.bench import agreement_pct
+from model.blocks import Corner, assemble, fill
+from model.spice import FigureError
+from model.sweep import worst
+
+TYPICAL = law.Fits(slope_factor=1.3, density_ratio=10.0, feedthrough=0.0,
+                   ota_offset=0.0, follower_difference=0.0, temperature=27.0)
+
+
+def fits(**changes):
+    values = dict(TYPICAL.__dict__)
+    values.update(changes)
+    return law.Fits(**values)
+
+
+# law
+
+def test_thermal_voltage_at_room_temperature():
+    assert law.thermal_voltage(27.0) == pytest.approx(0.025865, abs=2e-6)
+
+
+def test_small_tone_leaves_the_replica_offset():
+    n_ut = 1.3 * law.thermal_voltage(27.0)
+    assert law.detected(1e-6, TYPICAL) == pytest.approx(n_ut * math.log(10.0), abs=1e-7)
+
+
+def test_feedthrough_scales_the_amplitude_by_one_less_n_k():
+    leaky = fits(feedthrough=0.02)
+    scaled = 0.4 * (1 - 1.3 * 0.02)
+    assert law.rectified_level(0.4, leaky) == pytest.approx(
+        law.rectified_level(scaled, TYPICAL), rel=1e-12)
+    # 1 - k alone would read about 2.4 mV higher here
+    assert law.rectified_level(0.4 * (1 - 0.02), TYPICAL) - law.rectified_level(0.4, leaky) > 2e-3
+
+
+def test_large_tone_meets_the_asymptotic_law():
+    # ln I0(x) - x + ln sqrt(2 pi x) = 1/(8x) + ..., so n UT / (8x) apart
+    for amplitude in (2.0, 4.0):
+        exact = law.detected(amplitude, TYPICAL)
+        asymptote = law.large_amplitude_level(amplitude, 1.3, 27.0, 10.0)
+        x = amplitude / (1.3 * law.thermal_voltage(27.0))
+        assert exact - asymptote == pytest.approx(1.3 * law.thermal_voltage(27.0) / (8 * x), rel=0.05)
+
+
+def test_bessel_term_is_exact_where_the_asymptote_is_not():
+    n_ut = 1.3 * law.thermal_voltage(27.0)
+    x = 0.05 / n_ut
+    series = sum((x / 2) ** (2 * m) / math.factorial(m) ** 2 for m in range(40))
+    assert law.rectified_level(0.05, TYPICAL) == pytest.approx(n_ut * math.log(series), rel=1e-12)
+
+
+def test_detected_value_rises_with_amplitude():
+    amplitudes = [0.01 * step for step in range(1, 100)]
+    values = [float(law.detected(amplitude, TYPICAL)) for amplitude in amplitudes]
+    assert all(later > earlier for earlier, later in zip(values, values[1:]))
+
+
+def test_offsets_pull_the_output_down_with_their_sign():
+    base = law.detected(0.4, TYPICAL)
+    assert law.detected(0.4, fits(ota_offset=1e-3)) - base == pytest.approx(-1.3e-3, abs=1e-9)
+    assert law.detected(0.4, fits(follower_difference=2e-3)) - base == pytest.approx(-2e-3, abs=1e-9)
+
+
+def test_error_of_a_known_output():
+    # rho chosen so that the output equals A at 400 mV
+    level = law.rectified_level(0.4, TYPICAL)
+    n_ut = 1.3 * law.thermal_voltage(27.0)
+    exact = fits(density_ratio=math.exp((0.4 - level) / n_ut))
+    assert law.error_pct(0.4, exact) == pytest.approx(0.0, abs=1e-9)
+    assert law.error_pct(0.4, fits(density_ratio=exact.density_ratio * 2)) == pytest.approx(
+        100 * n_ut * math.log(2) / 0.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [
+    {"slope_factor": float("nan")},
+    {"slope_factor": 0.9},
+    {"density_ratio": -1.0},
+    {"feedthrough": 0.9},
+    {"ota_offset": "0.1"},
+    {"follower_difference": None},
+    {"temperature": float("inf")},
+])
+def test_garbled_fit_fails(changes):
+    with pytest.raises(ValueError):
+        fits(**changes)
+
+
+def test_amplitude_must_be_positive():
+    with pytest.raises(ValueError):
+        law.error_pct(0.0, TYPICAL)
+
+
+# agreement
+
+def test_agreement_sign_and_scale():
+    assert agreement_pct(0.4, 0.404, 0.400) == pytest.approx(1.0)
+    assert agreement_pct(0.4, 0.400, 0.404) == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        agreement_pct(0.0, 0.4, 0.4)
+
+
+# fit assembly from block logs
+
+LOGS = {
+    "replica": "vb_level = 0.6\nsource_level = 0.38\nslope_factor = 1.2\n"
+               "gate_level = 0.9\nreplica_offset = 0.1\n",
+    "tails": "tail_ratio = 2.0\n",
+    "ota": "ota_offset_uv = -200\n",
+    "followers": "follower_difference_mv = 5\n",
+    "feedthrough": "feedthrough = 0.05\n",
+}
+
+
+def test_fits_from_block_logs():
+    fitted, levels = assemble(LOGS, 27.0)
+    n_ut = 1.2 * law.thermal_voltage(27.0)
+    assert fitted.slope_factor == 1.2
+    assert n_ut * math.log(fitted.density_ratio) == pytest.approx(0.1, rel=1e-12)
+    assert fitted.ota_offset == pytest.approx(-200e-6)
+    assert fitted.follower_difference == pytest.approx(5e-3)
+    assert fitted.feedthrough == 0.05
+    assert levels["tail_ratio"] == 2.0
+    assert levels["gate_level"] == 0.9
+
+
+@pytest.mark.parametrize("block", sorted(LOGS))
+def test_missing_fit_fails(block):
+    logs = dict(LOGS, **{block: "nothing printed\n"})
+    with pytest.raises(FigureError):
+        assemble(logs, 27.0)
+
+
+def test_garbled_fit_log_fails():
+    logs = dict(LOGS, followers="follower_difference_mv = 5.0.1\n")
+    with pytest.raises(FigureError):
+        assemble(logs, 27.0)
+
+
+def test_deck_template_must_be_filled():
+    assert fill("vin in 0 @GATE@", gate=0.5) == "vin in 0 0.5"
+    with pytest.raises(ValueError):
+        fill("vin in 0 @GATE@ @LEVEL@", gate=0.5)
+
+
+def test_corner_needs_signoff():
+    with pytest.raises(RuntimeError):
+        Corner({"SIGNOFF_HEADER": "/nonexistent"})
+
+
+# noise check
+
+def test_poly_resistors_by_instance_path():
+    text = (Path(ROOT) / "tests/cases/model_netlist.spice").read_text()
+    assert noise.poly_resistors(text) == ["xbias.xrnb", "xbias.xrin", "xota.x3"]
+
+
+def test_silent_resistor_is_found():
+    values = {"onoise_total": 4e-4,
+              "onoise_total_r.xbias.xrnb.x0.rbody": 2e-5,
+              "onoise_total_r.xbias.xrin.x0.rbody": 0.0}
+    paths = ["xbias.xrnb", "xbias.xrin", "xota.x3"]
+    assert noise.silent_resistors(paths, values) == ["xbias.xrin", "xota.x3"]
+
+
+def test_noise_totals_need_the_output_total():
+    log = "onoise_total_r.xbias.xrnb.x0.rbody = 2e-5\n"
+    with pytest.raises(FigureError):
+        noise.totals(log)
+    assert noise.totals(log + "onoise_total = 4e-4\n")["onoise_total"] == 4e-4
+
+
+# worst point of a sweep
+
+def test_worst_error_in_both_orders():
+    low, high = ("tt", 300, -4.0), ("fast", 500, 3.0)
+    assert worst([low, high]) == low
+    assert worst([high, low]) == low
+    assert worst([("slow", 400, 1.0), ("tt", 600, -0.5)]) == ("slow", 400, 1.0)
+    with pytest.raises(ValueError):
+        worst([])
