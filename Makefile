@@ -19,7 +19,7 @@ all: netlist layout
 # ------------------------------------------------------------------------------
 
 packages:
-	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # netlists

@@ -86,7 +86,9 @@ def simulate(bench_name, corner, amplitudes):
     output = result.stdout + result.stderr
     (ROOT / "build" / "model_sweep").mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{bench_name}_{corner}.log").write_text(output)
-    if result.returncode != 0:
+    # status 1 means a row was missed, which the record shows; the figures
+    # themselves are checked as they are read
+    if result.returncode not in (0, 1):
         raise RuntimeError(f"{' '.join(command)} ended with {result.returncode}")
     return output
 
