@@ -92,8 +92,8 @@ op
 let replica_level = v(vb) + @AMPLITUDE@
 let low = replica_level - 2m
 let high = replica_level + 2m
-let gate_low = v(vb) - 0.05
-let gate_high = replica_level + 0.05
+let gate_low = v(vb) - 0.3
+let gate_high = replica_level + 0.1
 set operating_point = $curplot
 alterparam replica = $&replica_level
 reset

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import law
 from .blocks import Corner, fit
-from .spice import ROOT
+from .spice import ROOT, figure
 
 AMPLITUDES_MV = list(range(50, 601, 25))
 POINTS_MV = [200, 300, 400, 500, 600]
@@ -104,10 +104,15 @@ def record():
     rows = []
     for (bench_name, corner, _), output in zip(jobs, outputs):
         if bench_name == "model_sweep":
-            (_, values), = printed(output, bench_name)
+            # signoff shortens a long printout, so the bench's own log is read
+            logs = sorted((ROOT / "build" / "model_sweep" / f"{bench_name}_{corner}").glob(
+                f"spec/{bench_name}/*/command.log"))
+            if len(logs) != 1:
+                raise RuntimeError(f"{bench_name} at {corner}: {len(logs)} command logs")
+            log = logs[0].read_text()
             for amplitude_mv in AMPLITUDES_MV:
                 rows.append((corner, amplitude_mv, "model",
-                             values[f"model_error_pct_{amplitude_mv}"]))
+                             figure(log, f"model_error_pct_{amplitude_mv}")))
         else:
             for amplitude, values in printed(output, bench_name):
                 rows.append((corner, round(amplitude * 1000), "transistors",
