@@ -170,7 +170,8 @@ was fitted at each amplitude from block simulations at the corner, with the
 rectifier and OTA extracted and the bias cell and followers as schematics.
 Transistor points come from `signoff sim {CONFIG} detect --corner CORNER
 --at amp=0.2,0.3,0.4,0.5,0.6 --at freq=2.4e9`, the whole detector at 2.4 GHz on the same
-netlists. Each figure is the detection error in % of A.
+netlists, each relative to the amplitude measured at the pin, which is within 2% of the
+row's. Each figure is the detection error in % of A.
 
 {chr(10).join(table)}
 

@@ -166,8 +166,10 @@ The project needs these tools on PATH, with the kit under PDK_ROOT:
 - xschem, for the leaf netlists, and ngspice 45.
 - Magic, for the layouts, with netgen and KLayout, which signoff calls for
   extraction, lvs and drc.
-- GNU make, patch and awk, and Python 3 with pytest (.ci/run installs
-  pytest 8.3.4).
+- GNU make, patch and awk, and Python 3 with pip. `make check` installs the
+  pinned packages of requirements.txt (numpy, scipy, matplotlib, pytest)
+  before it runs. The layout plots need KLayout's Python module, which the
+  interpreter named by PYTHON_EXE provides.
 
 The commands are:
 
@@ -176,6 +178,8 @@ make sim        # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude, O
 make layout     # build/layout/rectifier.gds and ota.gds from the Magic scripts
 make check      # netlists and layouts from source, tests, signoff run on each configuration in signoff/
 make crossings  # detect, settle, loop, function, drift and startup at the crossings, outside CI
+make model-sweep  # model from 50 to 600 mV against detect points at tt, slow and fast, outside CI
+make datasheet  # curves of doc/datasheet.rst, remade from the runs they name
 ```
 
 `make sim` prints `amp_pin` (the pin's positive peak above its mean),
@@ -190,6 +194,7 @@ make crossings  # detect, settle, loop, function, drift and startup at the cross
 | spice/      | hand-written top level and wire-load parts                |
 | benches/    | ngspice testbenches, one per figure group, and their shared measurements in benches/measure/ |
 | signoff/    | sign-off configurations (detector, rectifier, OTA), locked limits copy, pending list |
-| runs/       | configuration for the corner crossings, run outside CI, and its records |
-| tests/      | netlist test, measurement tests on signals with known answers (decks in tests/cases/), planted faults |
-| doc/        | operating point, design review record, design failures    |
+| runs/       | configurations for the corner crossings and the model sweep, run outside CI, and their records |
+| tests/      | netlist test, measurement and model tests with known answers (inputs in tests/cases/), planted faults |
+| model/      | Python model of the rectifier law, its block fits, noise estimate and sweep |
+| doc/        | datasheet and its curves, operating point, design review record, design failures |
