@@ -22,7 +22,8 @@ come from the runs named in failures/ota_output_headroom.rst and
 failures/fs_hot_crossing.rst, and those of R10 to R13 from the reviewer's
 single-bench runs on the schematic of commit 6c3377d. A review of the first
 landing and of the planned layout work added R14 to R19, and drawing the
-cells found R20. Figures of R14 to R20 name their runs. From R14 on, the
+cells found R20. R21 is a finding of the plan review that only the model
+could cover. Figures of R14 to R21 name their runs. From R14 on, the
 rectifier and OTA are simulated as extracted layouts.
 
 .. list-table::
@@ -50,8 +51,8 @@ rectifier and OTA are simulated as extracted layouts.
      - Misses model
      - Model takes the feedthrough k, the OTA offset at VO = VB + A and the
        follower difference at VB and VB + A.
-     - Row model. The model is not built yet and stands in the pending
-       list.
+     - Row model, +1.17% at tt (model bench, signoff run at commit
+       09bc191).
    * - R3
      - 30 mismatch samples with the pair at 5 mV um. The kit gives 10.89
        mV um for pfet_01v8_lvt, which takes the sigma to 4.3 to 4.75 mV.
@@ -200,7 +201,10 @@ rectifier and OTA are simulated as extracted layouts.
      - Misses or falsely meets the model row
      - The top level includes no leaf netlist. Every deck and command takes
        its cells from signoff.
-     - Every bench of signoff/peaksense.toml. The model row, once built.
+     - Every bench of signoff/peaksense.toml. The model bench's decks
+       include only $SIGNOFF_HEADER and $SIGNOFF_NETLIST for their cells,
+       and the model row holds its whole-detector run to the fits of the
+       same netlists.
    * - R19
      - The crossings configuration includes the sign-off configuration and
        already defined ff_passives_high, so adding that corner to the
@@ -222,3 +226,16 @@ rectifier and OTA are simulated as extracted layouts.
        (failures/poly_resistor_model.rst).
      - loop bench, row loop_pm on the extracted OTA (67.9 degrees at fast,
        signoff sim, commit 64765cb).
+   * - R21
+     - A model that scales A by 1 - k for the feedthrough onto the hold node
+       reads (n - 1)·k·A·I1/I0 high, because the hold node counts n times
+       against the gate in weak inversion. With the fits at tt (n = 1.20,
+       k = 4.9%) that is 0.93% of A, which takes the model row from +1.17%
+       to +2.11%.
+     - Misses model
+     - The model takes I0(A·(1 - n·k)/(n·UT)), fits k at the carrier, and
+       is evaluated at the amplitude measured at the pin in the same
+       transistor run.
+     - Row model (model bench, signoff run at commit 09bc191). The test
+       test_feedthrough_scales_the_amplitude_by_one_less_n_k in
+       tests/test_model.py.

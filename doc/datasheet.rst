@@ -1,0 +1,377 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  peaksense amplitude detector datasheet
+.. ----------------------------------------------------------------------------
+
+====================================
+peaksense 2.4 GHz amplitude detector
+====================================
+
+1. Description
+==============
+
+peaksense reports the peak A of a 300 to 500 mV tone at 2.4 GHz as the
+differential voltage OUTP - OUTN. It serves the gain-control loop of a SKY130
+receiver, runs from one 1.62 to 1.98 V supply over -40 to 85 C, and draws
+32.6 uA at typical.
+
+A subthreshold nfet_01v8 M1 (20 fingers of 5/0.5 um) rectifies the tone onto
+the 1.25 pF hold capacitor C1, which its 1.5 uA tail discharges. A replica M2
+of two fingers, with an equal tail, is driven by a two-stage OTA until its
+source S2 matches the hold node S1. Its gate VO then sits A above the input's
+DC level VB, because the 10:1 width ratio cancels the n·UT·ln
+sqrt(2·pi·A/(n·UT)) term of the Bessel law near 400 mV. Threshold, body
+effect and the hold level cancel between M1 and M2. Two matched source
+followers buffer VO and the input's DC level VDC into the ADC's sampling
+capacitors, so their drops cancel too. The technique follows *A Low-Power
+High-Frequency CMOS Peak Detector* (Li, Gao and Qin, Chinese Journal of
+Semiconductors, 2006), section 2.
+
+The block diagram below shows the four cells. The rectifier and the OTA are
+drawn in Magic and every figure of section 4 simulates their extraction. The
+bias cell and the followers are schematics with estimated wire loads.
+
+.. code-block:: text
+
+   in ──┬── M1 ── S1 ──┬── C1 1.25 pF          VO ── follower ── OUTP
+        │              └── It 1.5 uA           VDC ─ follower ── OUTN
+        ├── R_in 46 k ── VB (bias: ibias mirrors, VB diode, enable)
+        └── 46 k ─┬─ 46 k ─┬─ VDC
+                  1 pF     1 pF
+        OTA (+S1, -S2) ── VO ── M2 ── S2 ──┬── C2 0.1 pF
+                                           └── It 1.5 uA
+
+2. Ports
+========
+
+The top cell ``peaksense`` has the ports below, in this order.
+
+=====  =========  ==========================================================
+Port   Direction  Function
+=====  =========  ==========================================================
+vdd    supply     1.62 to 1.98 V
+vss    supply     ground
+en     input      enable, 1.8 V CMOS; low turns every branch off
+ibias  input      2 uA reference current into the pin
+in     input      RF input, 100 MHz to 5 GHz; AC-coupled, or DC-coupled
+                  within 50 mV of VB
+outp   output     follower on VO
+outn   output     follower on the input's DC level VDC
+=====  =========  ==========================================================
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds under the conditions below.
+
+======================  ===================================================
+Condition               Value
+======================  ===================================================
+Supply                  1.62 to 1.98 V
+Temperature             -40 to 85 C
+Reference current       2 uA into ibias
+Source                  50 ohm behind the receiver's 2 pF coupling capacitor
+Tone at the pin         300 to 500 mV, 100 MHz to 5 GHz
+Load on each output     0.5 pF MIM sampling capacitor through an nfet_01v8
+                        switch (W/L = 1/0.15)
+Enable                  1 ns edge through 1 kohm
+======================  ===================================================
+
+Each row is judged at the corners below. ff_passives_high is the project's
+own, where the hold node's final approach is slowest.
+
+================  =======  =======  ======  ========================
+Corner            Process  Supply   Temp.   Resistors and capacitors
+================  =======  =======  ======  ========================
+tt                tt       1.80 V   27 C    typical
+slow              ss       1.62 V   -40 C   high
+fast              ff       1.98 V   85 C    low
+ff_passives_high  ff       1.98 V   85 C    high
+================  =======  =======  ======  ========================
+
+4. Electrical characteristics
+=============================
+
+The table below gives every row of the sign-off configurations with its
+limit, its worst figure over the row's corners and points, and where that
+worst figure falls. Figures marked extracted come from the extracted
+rectifier and OTA with the bias cell and followers as schematics, and
+extracted cell from the drawn cell alone. The model row compares the Python
+model of section 5 with the extracted transistors, and the tail ratio is one
+of the model's block fits. Rows of
+signoff/peaksense.toml come from ``signoff run signoff/peaksense.toml`` at
+commit 09bc191, and rows of the cell configurations from ``signoff run
+signoff/rectifier.toml`` and ``signoff run signoff/ota.toml`` at the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 30 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner and point
+     - Source
+   * - function_tt
+     - -5 to 5 %
+     - -1.74 %
+     - tt, 100 MHz
+     - extracted
+   * - function
+     - -5 to 5 %
+     - -2.67 %
+     - slow, 100 MHz
+     - extracted
+   * - detect_error
+     - -5 to 5 %
+     - -3.45 to 3.33 %
+     - slow, 500 mV; ff_passives_high, 300 mV
+     - extracted
+   * - hf_vs_lf
+     - -2 to 2 %
+     - 0.14 %
+     - tt
+     - extracted
+   * - drift
+     - at most 12 mV
+     - 9.40 mV
+     - fast
+     - extracted
+   * - offset_sigma
+     - at most 5 mV
+     - 2.49 mV
+     - tt, 30 samples
+     - extracted
+   * - settle_rise
+     - at most 250 ns
+     - 216.8 ns
+     - ff_passives_high
+     - extracted
+   * - settle_fall
+     - at most 5000 ns
+     - 402.4 ns
+     - ff_passives_high
+     - extracted
+   * - loop_pm
+     - at least 55 deg
+     - 67.9 deg
+     - fast, 500 mV
+     - extracted
+   * - supply_current
+     - at most 45 uA
+     - 32.6 uA
+     - tt
+     - extracted
+   * - startup
+     - at most 10 us
+     - 4.71 us
+     - ff_passives_high
+     - extracted
+   * - model
+     - -1.5 to 1.5 %
+     - 1.17 %
+     - tt, 400 mV
+     - model
+   * - stretch_200mv
+     - -10 to 10 %
+     - 12.33 %, missed
+     - fast
+     - extracted
+   * - stretch_5ghz
+     - -3 to 3 %
+     - 0.43 %
+     - tt
+     - extracted
+   * - detect_dc_coupled
+     - -5 to 5 %
+     - -3.49 %
+     - slow, 500 mV, VB - 50 mV
+     - extracted
+   * - ota_gain
+     - at least 54 dB
+     - 80.8 dB
+     - fast, 300 mV
+     - extracted
+   * - headroom
+     - at least 50 mV
+     - 74.9 mV
+     - slow
+     - extracted
+   * - tail_ratio
+     - 0.95 to 1.05
+     - 0.99997
+     - fast
+     - model fit
+   * - replica_cancel
+     - -5 to 15 %
+     - -0.30 to 13.01 %
+     - slow, 500 mV; fast, 300 mV
+     - extracted cell
+   * - ota_block_gain
+     - at least 54 dB
+     - 82.3 dB
+     - fast
+     - extracted cell
+
+A range gives the least and the greatest figure over the row's points. The
+function rows take the worse of 2.4 GHz and 100 MHz. Detection error is
+relative to the amplitude measured at the pin, the pin's positive peak above
+its own mean. stretch_200mv and stretch_5ghz are stretch rows, which are
+printed and gate nothing. stretch_200mv misses at fast, where the 200 mV
+tone reads 12.3% high, and at ff_passives_high.
+
+Both drawn cells are signed off on their own with zero drc errors in Magic
+and in KLayout and an lvs match. The rectifier occupies 2580 um² and the OTA
+2712 um².
+
+5. Model
+========
+
+5.1 Equation
+------------
+
+The model in model/law.py solves the averaged subthreshold law of the
+rectifier with scipy's exact Bessel function. For a tone of amplitude A at
+the pin it gives
+
+.. code-block:: text
+
+   OUTP - OUTN = n·UT·ln(rho) + n·UT·ln I0(A·(1 - n·k)/(n·UT)) - n·Vos - dVf
+
+with UT = kT/q at the corner's temperature. A share k of the tone reaches the
+hold node, and it counts n times against the gate's share, because the
+weak-inversion current goes as exp(VG/(n·UT) - VS/UT). rho is the ratio of
+M2's current density to M1's, Vos the OTA's input offset S1 - S2 with its
+output at VB + A, which the loop multiplies by n at VO, and dVf the
+followers' gate-source difference with their gates A apart.
+
+5.2 Fits
+--------
+
+Every fit is simulated by the model bench itself, at the bench's corner, on
+the netlists that signoff gives it (the extracted rectifier and OTA). The
+runs are given below.
+
+=====================  ====================================================
+Fit                    Block simulation
+=====================  ====================================================
+n                      DC: inverse slope of S2 against VO at VO = VB + A
+rho                    DC: M1's gate at which S1 meets S2 with VO at
+                       VB + A; n·UT·ln(rho) is VB + A less that gate
+k                      AC: S1 over the pin at the carrier, loop closed at
+                       the DC-equivalent input
+Vos                    DC: the OTA's input difference at which it gives no
+                       current into its output, held at VB + A
+dVf                    DC: A less OUTP - OUTN, gates at VDC + A and VDC
+tail ratio             DC: replica tail over rectifier tail, both sources
+                       held at the hold level
+=====================  ====================================================
+
+The model bench (``python3 -m model.bench``) first runs the whole detector
+at 400 mV and 2.4 GHz under the function bench's conditions, then fits the
+model at the amplitude measured at the pin in that run, and prints
+agreement_pct, the model less the transistors in % of A (``signoff run``,
+commit 09bc191). The fits at tt are given below, at the pin amplitude of 396.8 mV.
+
+==========================  ===========
+Fit or figure               tt
+==========================  ===========
+n                           1.199
+n·UT·ln(rho)                93.0 mV
+rho                         20.07
+k                           4.92 %
+Vos                         -197 uV
+dVf                         4.82 mV
+Tail ratio                  1.000
+Model, OUTP - OUTN          395.11 mV
+Transistors, OUTP - OUTN    390.46 mV
+agreement_pct               1.17 %
+Model's own error           -0.44 %
+==========================  ===========
+
+rho reads 20, not the width ratio of 10, because it is the value that makes
+n·UT·ln(rho) equal the measured gate difference with the fitted n.
+
+The fitted n is the replica's source slope at its operating point, which is
+the weight of the hold node against the gate. The exponential law leaves out
+two effects of M1's 0.5 um channel: drain-induced barrier lowering, which
+cuts the source's weight, and moderate inversion at the crests of a large
+tone. Both are left to the fits of n and rho, which are taken at the
+operating point of the tone being modelled.
+
+5.3 Sweep
+---------
+
+``make model-sweep`` fits and evaluates the model from 50 to 600 mV at tt,
+slow and fast, and runs the detect bench at 200, 300, 400, 500 and 600 mV.
+runs/model_sweep.md records the table, the command and the commit. The model
+reads above the transistors at small tones, by 2.0 to 2.3% of A at 300 mV
+and 3.4 to 4.1% at 200 mV, and within 0.6% from 500 mV up. It therefore puts
+the fast corner's 300 mV point at 5.09%, where the transistors read 3.05%.
+
+6. Noise
+========
+
+ngspice has no periodic noise analysis and the rectifier switches, so the
+noise below is an estimate from ``.noise``. It is the small-signal output
+noise of OUTP - OUTN with the loop held at its DC-equivalent operating point,
+M1's gate at the level where its source sits as a 400 mV tone leaves it, at
+tt (model bench, ``signoff run`` at commit 09bc191).
+
+=================================  ===========
+Figure                             Estimate
+=================================  ===========
+Density at 1 kHz                   789 nV/sqrt(Hz)
+Density at 1 MHz                   99.3 nV/sqrt(Hz)
+Integrated, 1 kHz to 100 MHz       416 uV rms
+=================================  ===========
+
+The band is 1 kHz to 100 MHz. Its upper edge lies more than 20 dB into the
+output's roll-off, which starts near 30 MHz, so the integral holds nearly
+all the noise that a sample on the ADC's capacitor takes. Below 1 kHz the
+noise is flicker noise of the OTA pair and the followers, which reads as a
+slow drift of the offset, and the density at 1 kHz stands for it. The same
+run checks that each of the five poly resistors (R_in, the two VDC filter
+resistors, the reference resistor and the OTA's zero resistor) makes noise.
+At 300 mV the integrated noise is 0.14% of A.
+
+7. Typical curves
+=================
+
+The curves are made by ``make datasheet`` (doc/plots.py), which names the run
+behind each one. They are at tt unless the curve says otherwise.
+
+The detection error against amplitude (figure 1) shows the model at tt,
+slow and fast as lines and the detect bench as points. Its scale is linear to
+±10% and logarithmic beyond.
+
+.. figure:: figures/error_vs_amplitude.png
+
+   Figure 1. Detection error against amplitude at 2.4 GHz (runs/model_sweep.csv).
+
+The detected value against temperature (figure 2) is OUTP - OUTN less A at
+400 mV and 2.4 GHz.
+
+.. figure:: figures/drift.png
+
+   Figure 2. Detected value against temperature (drift bench, tt).
+
+.. figure:: figures/settle.png
+
+   Figure 3. 6 dB rise and fall at a 100 MHz carrier (settle bench, tt).
+
+.. figure:: figures/loop_gain.png
+
+   Figure 4. Rectifier loop gain at 400 mV (loop bench, tt).
+
+The drawn cells are rendered from their GDS in the kit's layer colours
+(figures 5 and 6). M2 sits between the M1 fingers on the upper row, with the
+tails to its right, and C1 and C2 below.
+
+.. figure:: figures/layout_rectifier.png
+
+   Figure 5. Rectifier layout (layout/rectifier.tcl).
+
+.. figure:: figures/layout_ota.png
+
+   Figure 6. OTA layout (layout/ota.tcl).

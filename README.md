@@ -72,9 +72,11 @@ low-pass.
 The table below gives every row of the specification and of the project's own
 configuration. The rectifier and OTA are their extracted layouts (capacitance
 only), and the bias cell and followers are schematics with estimated wire
-loads and junction areas. Each figure comes from `signoff sim
-signoff/peaksense.toml BENCH --corner CORNER`, one bench at one corner, at
-commit 64765cb. ff_passives_high is the project's own corner (ff, 1.98 V,
+loads and junction areas. Each figure comes from `signoff run
+signoff/peaksense.toml` at commit 09bc191, which gave the same transistor
+figures as the single-bench runs at commit 64765cb. The datasheet,
+doc/datasheet.rst, gives each row's worst figure, the model and the noise
+estimate. ff_passives_high is the project's own corner (ff, 1.98 V,
 85 C, resistors and capacitors high), where the hold node settles slowest.
 
 | Row               | Limit           | tt            | slow           | fast          | ff_passives_high | Status  |
@@ -90,19 +92,24 @@ commit 64765cb. ff_passives_high is the project's own corner (ff, 1.98 V,
 | loop_pm           | at least 55 deg | 76.3          | 76.2           | 67.9          | 79.8             | met     |
 | supply_current    | at most 45 uA   | 32.6          |                |               |                  | met     |
 | startup           | at most 10 us   | 4.15          | 4.43           | 3.59          | 4.71             | met     |
-| model             | -1.5 to 1.5 %   | not built     |                |               |                  | pending |
+| model             | -1.5 to 1.5 %   | 1.17          |                |               |                  | met     |
 | stretch_200mv     | -10 to 10 %     | 8.28          | 4.68           | 12.33         | 12.29            | missed (stretch) |
 | stretch_5ghz      | -3 to 3 %       | 0.43          |                |               |                  | met (stretch) |
 | detect_dc_coupled | -5 to 5 %       | -3.05 to 1.07 | -3.49 to -0.48 | -2.62 to 2.72 | -2.04 to 3.34    | met (own row) |
 | ota_gain          | at least 54 dB  | 82.8          | 83.4           | 80.8          | 80.8             | met (own row) |
 | headroom          | at least 50 mV  | 84            | 75             | 93            | 93               | met (own row) |
+| tail_ratio        | 0.95 to 1.05    | 1.000         | 1.000          | 1.000         | 1.000            | met (own row) |
 
 A range gives the least and the greatest value over the row's amplitudes
 (300, 400 and 500 mV). Each other figure is the worst over the row's runs. The
 function rows take the worse of 2.4 GHz and 100 MHz. At tt and 400 mV the
 2.4 GHz error is -1.61% and the 100 MHz error -1.74%. In signoff's table every
 row reads "met on the schematic", because the bias cell and the followers
-are not drawn.
+are not drawn. The model row is the Python model less the transistors at
+400 mV, and tail_ratio is the model's fit of the replica's tail over the
+rectifier's. A replica tail of twice the width reads 2.00 and moves the
+model's own error at 400 mV from -0.52% to +7.15% (model_fits bench, tt,
+with and without tests/faults/replica_tail_doubled.patch).
 
 detect, settle, loop, function, drift and startup were also run on the
 extracted core at seven more crossings of process, supply, temperature and
@@ -124,8 +131,7 @@ replica_cancel is the replica gate at balance less VB + A, with the input held
 at the DC level that gives M1 the mean current of a tone of amplitude A. It
 holds n·UT at 35 mV, so it reads above the transient detection error, and
 more so when hot. A replica drawn at M1's width reads -16 to -23%. The
-figures come from `signoff sim` of each configuration's bench at each corner,
-at commit 64765cb.
+figures come from `signoff run` of each configuration at commit 09bc191.
 
 ## 4. Layout
 
