@@ -12,12 +12,12 @@ from pathlib import Path
 from . import spice
 from .blocks import LOOP
 
-# Noise band of the datasheet. Above the upper edge the output has rolled off
-# by more than 20 dB. Below the lower edge the noise is flicker noise that
-# reads as slow offset drift, given as its own density.
+# Noise band of the datasheet. The upper edge lies past the output's roll-off,
+# and below the lower edge flicker noise reads as slow offset drift, given as
+# its own density.
 BAND_LOW = 1e3
 BAND_HIGH = 100e6
-SPOTS = (1e3, 1e6)
+SPOTS = (1e3, 1e6, 1e8)
 POINTS = 20
 
 # The top level's instance of each cell
