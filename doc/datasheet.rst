@@ -316,30 +316,33 @@ ngspice has no periodic noise analysis and the rectifier switches, so the
 noise below is an estimate from ``.noise``. It is the small-signal output
 noise of OUTP - OUTN with the loop held at its DC-equivalent operating point,
 M1's gate at the level where its source sits as a 400 mV tone leaves it, at
-tt (model bench, ``signoff run`` at commit 09bc191).
+tt (``signoff sim signoff/peaksense.toml model --corner tt``, commit
+952fd56).
 
-=================================  ===========
+=================================  ==================
 Figure                             Estimate
-=================================  ===========
+=================================  ==================
 Density at 1 kHz                   789 nV/sqrt(Hz)
 Density at 1 MHz                   99.3 nV/sqrt(Hz)
+Density at 100 MHz                 10.3 nV/sqrt(Hz)
 Integrated, 1 kHz to 100 MHz       416 uV rms
-=================================  ===========
+=================================  ==================
 
-The band is 1 kHz to 100 MHz. Its upper edge lies more than 20 dB into the
-output's roll-off, which starts near 30 MHz, so the integral holds nearly
-all the noise that a sample on the ADC's capacitor takes. Below 1 kHz the
-noise is flicker noise of the OTA pair and the followers, which reads as a
-slow drift of the offset, and the density at 1 kHz stands for it. The same
-run checks that each of the five poly resistors (R_in, the two VDC filter
-resistors, the reference resistor and the OTA's zero resistor) makes noise.
-At 300 mV the integrated noise is 0.14% of A.
+The band is 1 kHz to 100 MHz. At its upper edge the density has fallen to a
+tenth of its value at 1 MHz, so the integral holds nearly all of the noise
+that a sample on the ADC's capacitor takes. Below 1 kHz the density keeps
+rising as flicker noise does. That noise reads as a slow drift of the
+offset, and the density at 1 kHz stands for it. The same run checks that
+each of the five poly resistors (R_in, the two VDC filter resistors, the
+nbias filter resistor and the OTA's zero resistor) makes noise. At 300 mV
+the integrated noise is 0.14% of A.
 
 7. Typical curves
 =================
 
 The curves are made by ``make datasheet`` (doc/plots.py), which names the run
-behind each one. They are at tt unless the curve says otherwise.
+behind each one, and were last made at commit 952fd56. They are at tt unless
+the curve says otherwise.
 
 The detection error against amplitude (figure 1) shows the model at tt,
 slow and fast as lines and the detect bench as points. Its scale is linear to

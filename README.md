@@ -108,8 +108,9 @@ row reads "met on the schematic", because the bias cell and the followers
 are not drawn. The model row is the Python model less the transistors at
 400 mV, and tail_ratio is the model's fit of the replica's tail over the
 rectifier's. A replica tail of twice the width reads 2.00 and moves the
-model's own error at 400 mV from -0.52% to +7.15% (model_fits bench, tt,
-with and without tests/faults/replica_tail_doubled.patch).
+model's own error at 400 mV from -0.52% to +7.15% (signoff sim of the
+model_fits bench at tt, commit 952fd56, without and with
+tests/faults/replica_tail_doubled.patch).
 
 detect, settle, loop, function, drift and startup were also run on the
 extracted core at seven more crossings of process, supply, temperature and
@@ -167,8 +168,10 @@ The other puts one M1 finger's source on the S2 strap, which lvs catches.
 The project needs these tools on PATH, with the kit under PDK_ROOT:
 
 - `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` is
-  signed off. While rows stand in signoff/pending the verdict is
-  `SIGNOFF OPEN`.
+  signed off. A row of the specification that stands in signoff/pending
+  makes the verdict `SIGNOFF OPEN`. The list now holds only the stretch row
+  stretch_200mv, which gates nothing, and every configuration ends in
+  `SIGNOFF PASS`, with `--release` too.
 - xschem, for the leaf netlists, and ngspice 45.
 - Magic, for the layouts, with netgen and KLayout, which signoff calls for
   extraction, lvs and drc.
@@ -180,12 +183,12 @@ The project needs these tools on PATH, with the kit under PDK_ROOT:
 The commands are:
 
 ```
-make sim        # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude, OUTP - OUTN, error in %
-make layout     # build/layout/rectifier.gds and ota.gds from the Magic scripts
-make check      # netlists and layouts from source, tests, signoff run on each configuration in signoff/
-make crossings  # detect, settle, loop, function, drift and startup at the crossings, outside CI
+make sim          # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude, OUTP - OUTN, error in %
+make layout       # build/layout/rectifier.gds and ota.gds from the Magic scripts
+make check        # the test command: packages, netlists and layouts, tests, signoff run on each configuration
+make crossings    # detect, settle, loop, function, drift and startup at the crossings, outside CI
 make model-sweep  # model from 50 to 600 mV against detect points at tt, slow and fast, outside CI
-make datasheet  # curves of doc/datasheet.rst, remade from the runs they name
+make datasheet    # curves of doc/datasheet.rst, remade from the runs they name
 ```
 
 `make sim` prints `amp_pin` (the pin's positive peak above its mean),
