@@ -54,7 +54,6 @@ class Corner:
             self.netlist = environment["SIGNOFF_NETLIST"]
             self.folder = Path(environment["SIGNOFF_DIR"])
             self.temperature = float(environment["SIGNOFF_TEMP"])
-            self.name = environment["SIGNOFF_CORNER"]
         except KeyError as missing:
             raise RuntimeError(f"{missing.args[0]} is not set; run under signoff") from None
         except ValueError:
