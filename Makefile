@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 
 CELLS    := bias rectifier ota followers
-DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LEAVES   := bias rectifier ota followers
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
+LAYOUTS  := $(LEAF_GDS) build/layout/peaksense.gds build/layout/peaksense.lef
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all packages netlist layout sim crossings model-sweep datasheet check tests clean
@@ -46,11 +47,18 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@rm -f $@ build/layout/$*.mag
+	@rm -f $@ build/layout/$*.mag build/layout/$*.lef
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../$< < /dev/null > $*.log 2>&1
 	@! grep -q '^Error' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $<"; exit 1; }
+
+# The macro reads its leaves' GDS files, so it is redrawn whenever a leaf is,
+# and never before them. Its script writes the LEF abstract too.
+build/layout/peaksense.gds: $(LEAF_GDS)
+
+build/layout/peaksense.lef: build/layout/peaksense.gds
+	@test -s $@ || { echo "no LEF written by layout/peaksense.tcl"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # main simulation: 400 mV at 2.4 GHz, typical corner

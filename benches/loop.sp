@@ -21,9 +21,12 @@ xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
 xrect  vdd 0 in vx s1 s2 nbias rectifier
 xota   vdd 0 s1 s2 vo pbias ota
 xfol   vdd 0 vx vdc outp outn nbias followers
-xwbias 0 ibias tap vb vdc nbias pbias wires_bias
-xwcore 0 in vx s1 s2 wires_core
-xwfol  0 vx vdc outp outn wires_followers
+
+* Wiring of the macro's top level on the loop's nodes. The leaves bring their
+* own; these are the macro's extracted net totals less the leaves' own.
+cwire_vo vx 0 @VO@f
+cwire_s1 s1 0 @S1@f
+cwire_s2 s2 0 @S2@f
 vinj   vx vo dc 0 ac {vac}
 iinj   0 vx dc 0 ac {iac}
 

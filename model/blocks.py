@@ -31,7 +31,6 @@ iref   0 ibias 2u
 rref   ibias 0 100meg
 ven    en 0 {vdd}
 xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
-xwbias 0 ibias tap vb vdc nbias pbias wires_bias
 """
 
 
@@ -160,7 +159,6 @@ print ota_offset_uv
 
 FOLLOWERS = BIAS + """\
 xfol  vdd 0 gate vdc outp outn nbias followers
-xwfol 0 gate vdc outp outn wires_followers
 vgate gate vdc @AMPLITUDE@
 .include @ROOT@/benches/loads.sp
 
@@ -174,29 +172,41 @@ print follower_difference_mv
 """
 
 # ------------------------------------------------------------------------------
-# feedthrough onto the hold node, loop closed at the DC-equivalent input
+# loop at the DC-equivalent input, and feedthrough onto the hold node
 # ------------------------------------------------------------------------------
 
 LOOP = BIAS + """\
 xrect  vdd 0 in vo s1 s2 nbias rectifier
 xota   vdd 0 s1 s2 vo pbias ota
 xfol   vdd 0 vo vdc outp outn nbias followers
-xwcore 0 in vo s1 s2 wires_core
-xwfol  0 vo vdc outp outn wires_followers
 .include @ROOT@/benches/loads.sp
 vin   source 0 dc @GATE@ ac 1
 rsrc  source in 50
 """
 
-FEEDTHROUGH = LOOP + """\
+# The feedthrough runs on the whole macro, because the pin's wiring to S1 lies
+# in its top level. R_in then carries DC, which moves VB but not M1, whose
+# source follows its gate at the tail current.
+MACRO = """\
+vsup   vdd 0 {vdd}
+iref   0 ibias 2u
+rref   ibias 0 100meg
+ven    en 0 {vdd}
+xdut   vdd 0 en ibias in outp outn peaksense
+.include @ROOT@/benches/loads.sp
+vin   source 0 dc @GATE@ ac 1
+rsrc  source in 50
+"""
+
+FEEDTHROUGH = MACRO + """\
 .control
 set num_threads=1
 op
-let vo_mv = 1000 * v(vo)
-let s1_mv = 1000 * v(s1)
+let vo_mv = 1000 * v(xdut.vo)
+let s1_mv = 1000 * v(xdut.s1)
 print vo_mv s1_mv
 ac lin 1 @FREQUENCY@ @FREQUENCY@
-let feedthrough = mag(v(s1) / v(in))
+let feedthrough = mag(v(xdut.s1) / v(in))
 print feedthrough
 .endc
 .end

@@ -40,7 +40,8 @@ _POLY = re.compile(r"^(x\S+)\s.*\ssky130_fd_pr__res_\w*po\w*", re.IGNORECASE)
 
 
 def poly_resistors(netlist_text):
-    """Every poly resistor as its instance path in the detector, lower case."""
+    """Every poly resistor between two nets, as its instance path in the
+    detector, lower case."""
     paths = []
     cell = None
     for line in netlist_text.splitlines():
@@ -55,7 +56,8 @@ def poly_resistors(netlist_text):
             cell = None
             continue
         match = _POLY.match(line)
-        if match and cell in INSTANCES:
+        # a shorted dummy carries no current and makes exactly no noise
+        if match and cell in INSTANCES and words[1].lower() != words[2].lower():
             paths.append(f"{INSTANCES[cell]}.{match.group(1).lower()}")
     return paths
 

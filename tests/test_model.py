@@ -172,6 +172,14 @@ def test_silent_resistor_is_found():
     assert noise.silent_resistors(paths, values) == ["xbias.xrin", "xota.x3"]
 
 
+def test_shorted_dummy_resistor_is_skipped():
+    text = (Path(ROOT) / "tests/cases/model_netlist_dummy.spice").read_text()
+    paths = noise.poly_resistors(text)
+    assert paths == ["xbias.x8"]
+    values = {"onoise_total": 4e-4, "onoise_total_r.xbias.x8.x0.rbody": 0.0}
+    assert noise.silent_resistors(paths, values) == ["xbias.x8"]
+
+
 def test_noise_totals_need_the_output_total():
     log = "onoise_total_r.xbias.xrnb.x0.rbody = 2e-5\n"
     with pytest.raises(FigureError):

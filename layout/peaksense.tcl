@@ -1,0 +1,274 @@
+# ------------------------------------------------------------------------------
+# peaksense.tcl  detector macro: leaves, straps, rails and pins
+# ------------------------------------------------------------------------------
+
+# The leaves are read from the GDS files that their own scripts wrote, and are
+# never redrawn here, so a change to a leaf reaches the macro only through its
+# GDS. The macro cell starts empty, because load reads an old peaksense.mag.
+file delete -force peaksense.mag
+drc off
+snap internal
+foreach leaf {rectifier ota bias followers} {
+    gds read $leaf.gds
+}
+load peaksense
+
+# ------------------------------------------------------------------------------
+# floorplan (um)
+# ------------------------------------------------------------------------------
+# Leaf origins. The OTA sits 4.075 um above the rectifier, so that S1 falls
+# and S2 rises by the same 4.875 um between the two cells.
+
+array set origin {
+    rectifier {12.0 4.0}
+    ota       {84.0 8.075}
+    bias      {3.0 57.0}
+    followers {124.0 57.0}
+}
+
+# channel tracks on metal4, bottom edge, 0.6 um wide
+array set track {vo 46.5  nbias 48.5  pbias 50.5  vdc 52.5}
+
+# leaf pads on the top row's bottom and top edges, left edge x in leaf um
+array set bias_pad      {in 1.5  vb 8.5  vdc 20.0  nbias 40.0  pbias 60.0  en 10.0  ibias 20.0}
+array set followers_pad {inp 10.0  nbias 30.0  inn 50.0  outp 10.0  outn 50.0}
+array set height {bias 70.0  followers 45.0}
+array set width  {bias 110.0  followers 60.0}
+
+set rail      2.0
+set top       [expr {[lindex $origin(bias) 1] + $height(bias) + 2.0}]
+set right     [expr {[lindex $origin(followers) 0] + $width(followers) + 4.0}]
+set channel_x 80.0
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 onto a leaf's metal1 strap, metal1 kept inside a 0.4 um strap
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+    square via1 $x $y 0.13
+    square m2 $x $y 0.3
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.3
+    square via2 $x $y 0.2
+    square m3 $x $y 0.3
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.3
+    square via3 $x $y 0.2
+    square m4 $x $y 0.3
+}
+
+# horizontal and vertical wires, 0.6 um wide, centred on the given line
+proc wire {layer x0 y0 x1 y1} {
+    if {$y0 == $y1} {
+        rect $layer [expr {min($x0, $x1) - 0.3}] [expr {$y0 - 0.3}] [expr {max($x0, $x1) + 0.3}] [expr {$y0 + 0.3}]
+    } else {
+        rect $layer [expr {$x0 - 0.3}] [expr {min($y0, $y1) - 0.3}] [expr {$x0 + 0.3}] [expr {max($y0, $y1) + 0.3}]
+    }
+}
+
+# substrate tap stripe under a metal1 rail
+proc tap {x0 y0 x1 y1} {
+    rect m1   $x0 $y0 $x1 $y1
+    rect psd  [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    rect li   [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    rect psc  [expr {$x0 + 0.27}] [expr {$y0 + 0.27}] [expr {$x1 - 0.27}] [expr {$y1 - 0.27}]
+    rect mcon [expr {$x0 + 0.27}] [expr {$y0 + 0.27}] [expr {$x1 - 0.27}] [expr {$y1 - 0.27}]
+}
+
+# leaf point to macro point
+proc at {leaf x y} {
+    global origin
+    list [expr {[lindex $origin($leaf) 0] + $x}] [expr {[lindex $origin($leaf) 1] + $y}]
+}
+
+# metal2 drop from a top-row pad down to a channel track, with its via stack
+proc drop {leaf pad_x net} {
+    global origin track
+    lassign [at $leaf [expr {$pad_x + 0.5}] 0.5] x y
+    wire m2 $x $y $x [expr {$track($net) + 0.3}]
+    via2 $x [expr {$track($net) + 0.3}]
+    via3 $x [expr {$track($net) + 0.3}]
+    return $x
+}
+
+# ------------------------------------------------------------------------------
+# leaves
+# ------------------------------------------------------------------------------
+
+foreach leaf {rectifier ota bias followers} {
+    lassign $origin($leaf) x y
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $leaf child 0 0 parent ${x}um ${y}um
+    identify x$leaf
+}
+
+# ------------------------------------------------------------------------------
+# hold nodes S1 and S2, rectifier to OTA
+# ------------------------------------------------------------------------------
+# Mirror images of each other: a metal2 stub from the rectifier's strap, a
+# metal3 run of equal length, and a metal2 stub onto the OTA's gate strap.
+
+foreach {net strap gate} {s1 28.55 19.6  s2 29.6 30.4} {
+    lassign [at rectifier 62.3 $strap] x_from y_from
+    lassign [at ota 14.3 $gate] x_to y_to
+    wire m2 $x_from $y_from $channel_x $y_from
+    via2 $channel_x $y_from
+    wire m3 $channel_x $y_from $channel_x $y_to
+    via2 $channel_x $y_to
+    wire m2 $channel_x $y_to $x_to $y_to
+    via1 $x_to $y_to
+    box [expr {$channel_x - 0.3}]um [expr {$y_from - 0.3}]um [expr {$channel_x + 0.3}]um [expr {$y_from + 0.3}]um
+    label $net c m2
+}
+
+# ------------------------------------------------------------------------------
+# VO: OTA output to the replica gates and the OUTP follower
+# ------------------------------------------------------------------------------
+
+lassign [at rectifier 34.0 38.35] x_rectifier y_strap
+wire m2 $x_rectifier $y_strap $x_rectifier [expr {$track(vo) + 0.3}]
+via2 $x_rectifier [expr {$track(vo) + 0.3}]
+via3 $x_rectifier [expr {$track(vo) + 0.3}]
+
+lassign [at ota 47.0 16.4] x_ota y_riser
+wire m3 $x_ota $y_riser $x_ota [expr {$track(vo) + 0.3}]
+via3 $x_ota [expr {$track(vo) + 0.3}]
+
+set x_follower [drop followers $followers_pad(inp) vo]
+wire m4 $x_rectifier [expr {$track(vo) + 0.3}] [expr {max($x_ota, $x_follower)}] [expr {$track(vo) + 0.3}]
+
+# ------------------------------------------------------------------------------
+# bias lines: nbias, pbias, VDC
+# ------------------------------------------------------------------------------
+
+lassign [at rectifier 58.0 35.45] x_tails y_strap
+wire m2 $x_tails $y_strap $x_tails [expr {$track(nbias) + 0.3}]
+via2 $x_tails [expr {$track(nbias) + 0.3}]
+via3 $x_tails [expr {$track(nbias) + 0.3}]
+set x_bias [drop bias $bias_pad(nbias) nbias]
+set x_follower [drop followers $followers_pad(nbias) nbias]
+wire m4 [expr {min($x_bias, $x_tails)}] [expr {$track(nbias) + 0.3}] $x_follower [expr {$track(nbias) + 0.3}]
+
+lassign [at ota 30.0 18.7] x_ota y_strap
+via1 $x_ota $y_strap
+via2 $x_ota $y_strap
+wire m3 $x_ota $y_strap $x_ota [expr {$track(pbias) + 0.3}]
+via3 $x_ota [expr {$track(pbias) + 0.3}]
+set x_bias [drop bias $bias_pad(pbias) pbias]
+wire m4 $x_bias [expr {$track(pbias) + 0.3}] $x_ota [expr {$track(pbias) + 0.3}]
+
+set x_bias [drop bias $bias_pad(vdc) vdc]
+set x_follower [drop followers $followers_pad(inn) vdc]
+wire m4 $x_bias [expr {$track(vdc) + 0.3}] $x_follower [expr {$track(vdc) + 0.3}]
+
+foreach net {vo nbias pbias vdc} {
+    set y [expr {$track($net) + 0.3}]
+    box [expr {$channel_x + 10.0}]um [expr {$y - 0.3}]um [expr {$channel_x + 11.0}]um [expr {$y + 0.3}]um
+    label $net c m4
+}
+
+# VB has no wire outside the bias cell; a pad of the top cell keeps its name
+lassign [at bias [expr {$bias_pad(vb) + 0.5}] 0.5] x y
+square m2 $x $y 0.5
+box [expr {$x - 0.5}]um [expr {$y - 0.5}]um [expr {$x + 0.5}]um [expr {$y + 0.5}]um
+label vb c m2
+
+# ------------------------------------------------------------------------------
+# RF input: left edge, between vss shields, to M1's gates and R_in
+# ------------------------------------------------------------------------------
+
+lassign [at rectifier 2.5 37.45] x_gate y_in
+lassign [at bias [expr {$bias_pad(in) + 0.5}] 0.5] x_bias y_bias
+wire m2 0.3 $y_in $x_gate $y_in
+wire m2 $x_bias $y_in $x_bias $y_bias
+foreach y [list [expr {$y_in - 2.0}] [expr {$y_in + 2.0}]] {
+    wire m2 0.3 $y 3.0 $y
+    via1 1.0 $y
+}
+
+# ------------------------------------------------------------------------------
+# supply rails
+# ------------------------------------------------------------------------------
+# vss: bottom rail with substrate taps, left edge, and the top row's bottom
+# rails. The bottom row's leaves reach the rail through metal1 plates.
+
+tap 0 0 $right $rail
+rect m1 0 0 $rail [lindex $origin(bias) 1]
+tap 0 [lindex $origin(bias) 1] $right [expr {[lindex $origin(bias) 1] + 1.0}]
+lassign [at rectifier 0.3 0.4] x0 y1
+lassign [at rectifier 63.8 0.4] x1
+rect m1 $x0 1.0 $x1 $y1
+lassign [at ota 0.4 0.5] x0 y1
+lassign [at ota 49.6 0.5] x1
+rect m1 $x0 1.0 $x1 $y1
+
+# vdd: top rail, the followers' top, the right edge, and on to the OTA's
+# n-well tap and the rectifier's drain strap
+rect m1 0 [expr {$top - $rail}] $right $top
+lassign [at followers 0 $height(followers)] x0 y0
+rect m1 [expr {$x0 + 0.0}] [expr {$y0 - 1.0}] [expr {$x0 + $width(followers)}] $top
+set x_edge [expr {$right - 1.0}]
+lassign [at ota 48.5 31.6] x_tap y_tap
+wire m2 $x_edge $y_tap $x_edge [expr {$top - 1.0}]
+via1 $x_edge [expr {$top - 1.0}]
+wire m2 $x_tap $y_tap $x_edge $y_tap
+via1 $x_tap $y_tap
+lassign [at rectifier 37.0 30.65] x_strap y_strap
+lassign [at ota 0.65 30.65] x_tap
+set y_strap [expr {[lindex [at rectifier 0 30.65] 1]}]
+wire m2 $x_strap $y_strap $x_tap $y_strap
+via1 $x_tap $y_strap
+
+# ------------------------------------------------------------------------------
+# pins
+# ------------------------------------------------------------------------------
+# en, ibias, outp and outn leave the top row straight up to the top edge.
+
+foreach {leaf pad net} [list \
+        bias      $bias_pad(en)        en \
+        bias      $bias_pad(ibias)     ibias \
+        followers $followers_pad(outp) outp \
+        followers $followers_pad(outn) outn] {
+    lassign [at $leaf [expr {$pad + 0.5}] $height($leaf)] x y
+    wire m2 $x [expr {$y - 0.5}] $x $top
+}
+
+proc pin {name layer x0 y0 x1 y1 class use} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+    port class $class
+    port use $use
+}
+
+set number 1
+foreach {name layer x0 y0 x1 y1 class use} [list \
+        vdd   m1 0 [expr {$top - $rail}] 2.0 $top                           inout  power \
+        vss   m1 0 0 2.0 $rail                                              inout  ground \
+        en    m2 [expr {[lindex [at bias $bias_pad(en) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at bias $bias_pad(en) 0] 0] + 0.8}] $top input signal \
+        ibias m2 [expr {[lindex [at bias $bias_pad(ibias) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at bias $bias_pad(ibias) 0] 0] + 0.8}] $top input analog \
+        in    m2 0 [expr {$y_in - 0.3}] 0.6 [expr {$y_in + 0.3}]            input  analog \
+        outp  m2 [expr {[lindex [at followers $followers_pad(outp) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at followers $followers_pad(outp) 0] 0] + 0.8}] $top output analog \
+        outn  m2 [expr {[lindex [at followers $followers_pad(outn) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at followers $followers_pad(outn) 0] 0] + 0.8}] $top output analog] {
+    pin $name $layer $x0 $y0 $x1 $y1 $class $use
+}
+
+save peaksense
+gds write peaksense.gds
+lef write peaksense
+quit -noprompt
