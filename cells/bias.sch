@@ -84,10 +84,19 @@ C {lab_pin.sym} 380 200 0 0 {name=l39 lab=vb}
 C {lab_pin.sym} 420 230 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l41 lab=vss}
 T {VGS of an M2-like nfet at 3x its density: S sits near A} 460 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 80 0 0 {name=CVB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 50 0 0 {name=l42 lab=vb}
-C {lab_pin.sym} 700 110 0 0 {name=l43 lab=vss}
-T {5.2 pF decoupling} 740 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 80 0 0 {name=CVB1 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 50 0 0 {name=l57 lab=vb}
+C {lab_pin.sym} 700 110 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 80 0 0 {name=CVB2 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 50 0 0 {name=l59 lab=vb}
+C {lab_pin.sym} 780 110 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 80 0 0 {name=CVB3 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 860 50 0 0 {name=l61 lab=vb}
+C {lab_pin.sym} 860 110 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 80 0 0 {name=CVB4 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 50 0 0 {name=l63 lab=vb}
+C {lab_pin.sym} 940 110 0 0 {name=l64 lab=vss}
+T {5 pF decoupling in four units, because the MIM generator stops at 30 um} 700 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 200 0 0 {name=RIN L=44.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 170 0 0 {name=l44 lab=vb}
 C {lab_pin.sym} 700 230 0 0 {name=l45 lab=in}
