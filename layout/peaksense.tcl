@@ -23,17 +23,17 @@ array set origin {
     rectifier {12.0 4.0}
     ota       {84.0 8.075}
     bias      {3.0 57.0}
-    followers {124.0 57.0}
+    followers {132.0 57.0}
 }
 
 # channel tracks on metal4, bottom edge, 0.6 um wide
 array set track {vo 46.5  nbias 48.5  pbias 50.5  vdc 52.5}
 
 # leaf pads on the top row's bottom and top edges, left edge x in leaf um
-array set bias_pad      {in 1.5  vb 8.5  vdc 20.0  nbias 40.0  pbias 60.0  en 10.0  ibias 20.0}
-array set followers_pad {inp 10.0  nbias 30.0  inn 50.0  outp 10.0  outn 50.0}
-array set height {bias 70.0  followers 45.0}
-array set width  {bias 110.0  followers 60.0}
+array set bias_pad      {in 3.0  vb 6.115  vdc 9.2  nbias 30.5  pbias 42.8  en 12.9  ibias 19.0}
+array set followers_pad {inp 5.575  nbias 22.0  inn 38.425  outp 11.3  outn 32.7}
+array set height {bias 75.0  followers 24.4}
+array set width  {bias 126.0  followers 45.0}
 
 set rail      2.0
 set top       [expr {[lindex $origin(bias) 1] + $height(bias) + 2.0}]
@@ -209,7 +209,9 @@ foreach y [list [expr {$y_in - 2.0}] [expr {$y_in + 2.0}]] {
 
 tap 0 0 $right $rail
 rect m1 0 0 $rail [lindex $origin(bias) 1]
-tap 0 [lindex $origin(bias) 1] $right [expr {[lindex $origin(bias) 1] + 1.0}]
+set row_y [lindex $origin(bias) 1]
+tap 0 [expr {$row_y - 1.6}] $right [expr {$row_y - 0.4}]
+rect m1 0 [expr {$row_y - 0.6}] $right [expr {$row_y + 0.5}]
 lassign [at rectifier 0.3 0.4] x0 y1
 lassign [at rectifier 63.8 0.4] x1
 rect m1 $x0 1.0 $x1 $y1
