@@ -22,11 +22,13 @@ xrect  vdd 0 in vx s1 s2 nbias rectifier
 xota   vdd 0 s1 s2 vo pbias ota
 xfol   vdd 0 vx vdc outp outn nbias followers
 
-* Wiring of the macro's top level on the loop's nodes. The leaves bring their
-* own; these are the macro's extracted net totals less the leaves' own.
-cwire_vo vx 0 @VO@f
-cwire_s1 s1 0 @S1@f
-cwire_s2 s2 0 @S2@f
+* Top-level wiring of the macro on the loop's nodes, rounded up. The leaves
+* bring their own. The macro's extraction (signoff run signoff/macro.toml,
+* commit d61653c) holds 15.9, 4.5 and 5.5 fF on VO, S1 and S2 beyond the
+* leaves' extractions.
+cwire_vo vx 0 16f
+cwire_s1 s1 0 5f
+cwire_s2 s2 0 6f
 vinj   vx vo dc 0 ac {vac}
 iinj   0 vx dc 0 ac {iac}
 

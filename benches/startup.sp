@@ -24,9 +24,10 @@ rsrc  rf rfs 50
 xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * VO starts at a rail. The OTA's core output starts low, so its second stage
-* stays off and cannot drag VO away from the rail before enable.
+* stays off and cannot drag VO away from the rail before enable. The macro is
+* extracted flat, where the OTA's inner net stage is named xota_stage.
 .param vo_start = 0
-.ic v(xdut.vo)={vo_start*vdd} v(xdut.xota.stage)=0
+.ic v(xdut.vo)={vo_start*vdd} v(xdut.xota_stage)=0
 
 .control
 set num_threads=1
