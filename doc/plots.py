@@ -42,6 +42,7 @@ MAX_PNG_BYTES     = 150_000
 
 # layers drawn in the layout plots, with their legend names
 LAYERS = [
+    ((64, 18), "deep nwell"),
     ((64, 20), "nwell"),
     ((65, 20), "diff"),
     ((65, 44), "tap"),
@@ -549,6 +550,9 @@ PLOTS = {
     "loop_gain":          plot_loop_gain,
     "layout_rectifier":   lambda: plot_layout("rectifier"),
     "layout_ota":         lambda: plot_layout("ota"),
+    "layout_bias":        lambda: plot_layout("bias"),
+    "layout_followers":   lambda: plot_layout("followers"),
+    "layout_peaksense":   lambda: plot_layout("peaksense"),
 }
 
 

@@ -11,20 +11,28 @@ snap internal
 foreach leaf {rectifier ota bias followers} {
     gds read $leaf.gds
 }
-load peaksense
 
 # ------------------------------------------------------------------------------
 # floorplan (um)
 # ------------------------------------------------------------------------------
-# Leaf origins. The OTA sits 4.075 um above the rectifier, so that S1 falls
-# and S2 rises by the same 4.875 um between the two cells.
+# The rectifier's width is read from its GDS, because the planted faults widen
+# it, and the OTA and the S1/S2 channel follow its right edge. The OTA sits
+# 4.075 um above the rectifier, so that S1 falls and S2 rises by the same
+# 4.875 um between the two cells.
 
-array set origin {
-    rectifier {12.0 4.0}
-    ota       {84.0 8.075}
-    bias      {3.0 57.0}
-    followers {132.0 57.0}
-}
+load rectifier
+select top cell
+set rectifier_right [lindex [box values] 2]
+box 0 0 1um 1um
+set rectifier_right [expr {double($rectifier_right) / [lindex [box values] 2]}]
+load peaksense
+
+set ota_x [expr {12.0 + $rectifier_right + 7.715}]
+array set origin [list \
+    rectifier {12.0 4.0} \
+    ota       [list $ota_x 8.075] \
+    bias      {3.0 57.0} \
+    followers {132.0 57.0}]
 
 # channel tracks on metal4, bottom edge, 0.6 um wide
 array set track {vo 46.5  nbias 48.5  pbias 50.5  vdc 52.5}
@@ -33,12 +41,12 @@ array set track {vo 46.5  nbias 48.5  pbias 50.5  vdc 52.5}
 array set bias_pad      {in 3.0  vb 6.115  vdc 9.2  nbias 30.5  pbias 42.8  en 12.9  ibias 19.0}
 array set followers_pad {inp 5.575  nbias 22.0  inn 38.425  outp 11.3  outn 32.7}
 array set height {bias 75.0  followers 24.4}
-array set width  {bias 126.0  followers 45.0}
+array set width  {bias 126.0  followers 45.0  ota 80.0}
 
 set rail      2.0
 set top       [expr {[lindex $origin(bias) 1] + $height(bias) + 2.0}]
-set right     [expr {[lindex $origin(followers) 0] + $width(followers) + 4.0}]
-set channel_x 80.0
+set right     [expr {max([lindex $origin(followers) 0] + $width(followers), $ota_x + $width(ota)) + 4.0}]
+set channel_x [expr {12.0 + $rectifier_right + 3.715}]
 
 # ------------------------------------------------------------------------------
 # helpers
@@ -124,7 +132,7 @@ foreach leaf {rectifier ota bias followers} {
 # metal3 run of equal length, and a metal2 stub onto the OTA's gate strap.
 
 foreach {net strap gate} {s1 28.55 19.6  s2 29.6 30.4} {
-    lassign [at rectifier 62.3 $strap] x_from y_from
+    lassign [at rectifier [expr {$rectifier_right - 2.0}] $strap] x_from y_from
     lassign [at ota 14.3 $gate] x_to y_to
     wire m2 $x_from $y_from $channel_x $y_from
     via2 $channel_x $y_from
@@ -156,7 +164,7 @@ wire m4 $x_rectifier [expr {$track(vo) + 0.3}] [expr {max($x_ota, $x_follower)}]
 # bias lines: nbias, pbias, VDC
 # ------------------------------------------------------------------------------
 
-lassign [at rectifier 58.0 35.45] x_tails y_strap
+lassign [at rectifier [expr {$rectifier_right - 6.3}] 35.45] x_tails y_strap
 wire m2 $x_tails $y_strap $x_tails [expr {$track(nbias) + 0.3}]
 via2 $x_tails [expr {$track(nbias) + 0.3}]
 via3 $x_tails [expr {$track(nbias) + 0.3}]
@@ -223,7 +231,9 @@ rect m1 $x0 1.0 $x1 $y1
 # n-well tap and the rectifier's drain strap
 rect m1 0 [expr {$top - $rail}] $right $top
 lassign [at followers 0 $height(followers)] x0 y0
-rect m1 [expr {$x0 + 0.0}] [expr {$y0 - 1.0}] [expr {$x0 + $width(followers)}] $top
+foreach x [list $x0 [expr {$x0 + $width(followers) - 3.0}]] {
+    rect m1 $x [expr {$y0 - 1.0}] [expr {$x + 3.0}] $top
+}
 set x_edge [expr {$right - 1.0}]
 lassign [at ota 48.5 31.6] x_tap y_tap
 wire m2 $x_edge $y_tap $x_edge [expr {$top - 1.0}]
@@ -231,8 +241,7 @@ via1 $x_edge [expr {$top - 1.0}]
 wire m2 $x_tap $y_tap $x_edge $y_tap
 via1 $x_tap $y_tap
 lassign [at rectifier 37.0 30.65] x_strap y_strap
-lassign [at ota 0.65 30.65] x_tap
-set y_strap [expr {[lindex [at rectifier 0 30.65] 1]}]
+set x_tap [lindex [at ota 0.65 0] 0]
 wire m2 $x_strap $y_strap $x_tap $y_strap
 via1 $x_tap $y_strap
 
