@@ -256,7 +256,7 @@ foreach {leaf pad net} [list \
         followers $followers_pad(outp) outp \
         followers $followers_pad(outn) outn] {
     lassign [at $leaf [expr {$pad + 0.5}] $height($leaf)] x y
-    wire m2 $x [expr {$y - 0.5}] $x $top
+    wire m2 $x [expr {$y - 0.5}] $x [expr {$top - 0.3}]
 }
 
 proc pin {name layer x0 y0 x1 y1 class use} {
@@ -270,7 +270,7 @@ proc pin {name layer x0 y0 x1 y1 class use} {
 set number 1
 foreach {name layer x0 y0 x1 y1 class use} [list \
         vdd   m1 0 [expr {$top - $rail}] 2.0 $top                           inout  power \
-        vss   m1 0 0 2.0 $rail                                              inout  ground \
+        vss   m1 0 [expr {$rail + 1.0}] 2.0 [expr {$y_in - 3.0}]            inout  ground \
         en    m2 [expr {[lindex [at bias $bias_pad(en) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at bias $bias_pad(en) 0] 0] + 0.8}] $top input signal \
         ibias m2 [expr {[lindex [at bias $bias_pad(ibias) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at bias $bias_pad(ibias) 0] 0] + 0.8}] $top input analog \
         in    m2 0 [expr {$y_in - 0.3}] 0.6 [expr {$y_in + 0.3}]            input  analog \
@@ -281,5 +281,5 @@ foreach {name layer x0 y0 x1 y1 class use} [list \
 
 save peaksense
 gds write peaksense.gds
-lef write peaksense
+lef write peaksense -hide
 quit -noprompt
