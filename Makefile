@@ -89,11 +89,24 @@ datasheet: packages netlist layout
 # sign-off and tests
 # ------------------------------------------------------------------------------
 
+# The configurations run side by side, because the detector's own keeps every
+# core busy only until its longest runs remain. Each one's printout is kept in
+# build/check/ and shown whole, in order, once all have ended.
+
 check: packages netlist layout tests
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/check
+	@status=0; runs=""; \
+	for config in $(CONFIGS); do \
+	  log=build/check/$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	for run in $$runs; do \
+	  config=$${run#*:}; \
+	  wait $${run%%:*} || status=1; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 tests: packages netlist
 	sh tests/netlists.sh $(NETLISTS)

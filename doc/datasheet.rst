@@ -26,15 +26,16 @@ capacitors, so their drops cancel too. The technique follows *A Low-Power
 High-Frequency CMOS Peak Detector* (Li, Gao and Qin, Chinese Journal of
 Semiconductors, 2006), section 2.
 
-The block diagram below shows the four cells. The rectifier and the OTA are
-drawn in Magic and every figure of section 4 simulates their extraction. The
-bias cell and the followers are schematics with estimated wire loads.
+The block diagram below shows the four cells. Every cell is drawn in Magic,
+and so is the macro that places them and wires them together. Every figure
+of section 4 simulates the macro's extraction, leaves and top-level wiring
+together, or a drawn cell's own extraction.
 
 .. code-block:: text
 
    in ──┬── M1 ── S1 ──┬── C1 1.25 pF          VO ── follower ── OUTP
         │              └── It 1.5 uA           VDC ─ follower ── OUTN
-        ├── R_in 46 k ── VB (bias: ibias mirrors, VB diode, enable)
+        ├── R_in 46 k ── VB 5.0 pF (bias: ibias mirrors, VB diode, enable)
         └── 46 k ─┬─ 46 k ─┬─ VDC
                   1 pF     1 pF
         OTA (+S1, -S2) ── VO ── M2 ── S2 ──┬── C2 0.1 pF
@@ -57,6 +58,22 @@ in     input      RF input, 100 MHz to 5 GHz; AC-coupled, or DC-coupled
 outp   output     follower on VO
 outn   output     follower on the input's DC level VDC
 =====  =========  ==========================================================
+
+The macro is 181.0 x 134.0 um (24,254 um²). Its pins lie at the edge of its
+LEF abstract, at the positions below. The RF input has the left edge to
+itself, with vss below it and a vss shield above it.
+
+=====  ======  =====  ==============================
+Pin    Layer   Edge   Position (um)
+=====  ======  =====  ==============================
+vdd    metal1  top    y 132.0 to 134.0, x 0 to 179.9
+vss    metal1  left   x 0 to 2.0, y 1.7 to 39.3
+in     metal2  left   y 41.15 to 41.75
+en     metal2  top    x 16.1 to 16.7
+ibias  metal2  top    x 22.2 to 22.8
+outp   metal2  top    x 143.5 to 144.1
+outn   metal2  top    x 164.9 to 165.5
+=====  ======  =====  ==============================
 
 3. Operating conditions
 =======================
@@ -93,15 +110,13 @@ ff_passives_high  ff       1.98 V   85 C    high
 
 The table below gives every row of the sign-off configurations with its
 limit, its worst figure over the row's corners and points, and where that
-worst figure falls. Figures marked extracted come from the extracted
-rectifier and OTA with the bias cell and followers as schematics, and
-extracted cell from the drawn cell alone. The model row compares the Python
-model of section 5 with the extracted transistors, and the tail ratio is one
-of the model's block fits. Rows of
-signoff/peaksense.toml come from ``signoff run signoff/peaksense.toml`` at
-commit 09bc191, and rows of the cell configurations from ``signoff run
-signoff/rectifier.toml`` and ``signoff run signoff/ota.toml`` at the same
-commit.
+worst figure falls. Figures marked macro come from the macro's extraction,
+its four drawn leaves and the wiring between them, and extracted cell from a
+drawn cell alone. The model row compares the Python model of section 5 with
+the macro's transistors, and the tail ratio is one of the model's block fits.
+Every figure comes from ``signoff run`` of its configuration
+(signoff/peaksense.toml, signoff/macro.toml and one for each leaf) at commit
+@RUN@.
 
 .. list-table::
    :header-rows: 1
@@ -114,89 +129,89 @@ commit.
      - Source
    * - function_tt
      - -5 to 5 %
-     - -1.74 %
+     - -1.87 %
      - tt, 100 MHz
-     - extracted
+     - macro
    * - function
      - -5 to 5 %
-     - -2.67 %
+     - -2.76 %
      - slow, 100 MHz
-     - extracted
+     - macro
    * - detect_error
      - -5 to 5 %
-     - -3.45 to 3.33 %
+     - -3.56 to 3.05 %
      - slow, 500 mV; ff_passives_high, 300 mV
-     - extracted
+     - macro
    * - hf_vs_lf
      - -2 to 2 %
-     - 0.14 %
+     - 0.04 %
      - tt
-     - extracted
+     - macro
    * - drift
      - at most 12 mV
-     - 9.40 mV
+     - 9.20 mV
      - fast
-     - extracted
+     - macro
    * - offset_sigma
      - at most 5 mV
-     - 2.49 mV
+     - 2.94 mV
      - tt, 30 samples
-     - extracted
+     - macro
    * - settle_rise
      - at most 250 ns
-     - 216.8 ns
+     - 216.7 ns
      - ff_passives_high
-     - extracted
+     - macro
    * - settle_fall
      - at most 5000 ns
-     - 402.4 ns
+     - 402.5 ns
      - ff_passives_high
-     - extracted
+     - macro
    * - loop_pm
      - at least 55 deg
-     - 67.9 deg
+     - 68.0 deg
      - fast, 500 mV
-     - extracted
+     - leaves' extractions and the macro's wiring
    * - supply_current
      - at most 45 uA
      - 32.6 uA
      - tt
-     - extracted
+     - macro
    * - startup
      - at most 10 us
-     - 4.71 us
+     - 4.90 us
      - ff_passives_high
-     - extracted
+     - macro
    * - model
      - -1.5 to 1.5 %
-     - 1.17 %
+     - 1.19 %
      - tt, 400 mV
-     - model
+     - model against the macro
    * - stretch_200mv
      - -10 to 10 %
-     - 12.33 %, missed
-     - fast
-     - extracted
+     - 11.88 %, missed
+     - ff_passives_high
+     - macro
    * - stretch_5ghz
      - -3 to 3 %
-     - 0.43 %
+     - 0.26 %
      - tt
-     - extracted
+     - macro
    * - detect_dc_coupled
      - -5 to 5 %
-     - -3.49 %
+     - -3.63 %
      - slow, 500 mV, VB - 50 mV
-     - extracted
+     - macro
    * - ota_gain
      - at least 54 dB
      - 80.8 dB
-     - fast, 300 mV
-     - extracted
+     - fast and ff_passives_high, 300 mV
+     - leaves' extractions and the macro's wiring
    * - headroom
      - at least 50 mV
-     - 74.9 mV
-     - slow
-     - extracted
+     - 75.6 mV
+     - slow, 300 mV
+     - leaves' extractions and the macro's wiring
    * - tail_ratio
      - 0.95 to 1.05
      - 0.99997
@@ -212,17 +227,42 @@ commit.
      - 82.3 dB
      - fast
      - extracted cell
+   * - bias_vb
+     - 500 to 720 mV
+     - 543 to 671 mV
+     - fast; slow
+     - extracted cell
+   * - bias_tail
+     - 1.2 to 1.5 uA
+     - 1.33 to 1.37 uA
+     - slow; fast
+     - extracted cell
+   * - gate_source_diff
+     - -10 to 20 mV
+     - 4.78 to 5.27 mV
+     - fast; slow
+     - extracted cell
+   * - macro_error
+     - -5 to 5 %
+     - -2.65 %
+     - slow, 400 mV
+     - macro alone
 
 A range gives the least and the greatest figure over the row's points. The
 function rows take the worse of 2.4 GHz and 100 MHz. Detection error is
 relative to the amplitude measured at the pin, the pin's positive peak above
 its own mean. stretch_200mv and stretch_5ghz are stretch rows, which are
 printed and gate nothing. stretch_200mv misses at fast, where the 200 mV
-tone reads 12.3% high, and at ff_passives_high.
+tone reads 11.8% high, and at ff_passives_high, where it reads 11.9% high.
+The loop bench breaks the loop at VO, which the macro's flat extraction
+cannot, so it builds the loop from the leaves' extractions and adds the
+macro's top-level wiring on VO, S1 and S2 as capacitors of 16, 5 and 6 fF
+(15.9, 4.5 and 5.5 fF extracted).
 
-Both drawn cells are signed off on their own with zero drc errors in Magic
-and in KLayout and an lvs match. The rectifier occupies 2580 um² and the OTA
-2712 um².
+Every drawn cell and the macro are signed off on their own with zero drc
+errors in Magic and in KLayout and an lvs match, and the macro's LEF abstract
+passes signoff's lef check. The cells occupy 2,580 um² (rectifier), 2,712 um²
+(OTA), 9,450 um² (bias) and 1,098 um² (followers), and the macro 24,254 um².
 
 5. Model
 ========
@@ -249,8 +289,8 @@ followers' gate-source difference with their gates A apart.
 --------
 
 Every fit is simulated by the model bench itself, at the bench's corner, on
-the netlists that signoff gives it (the extracted rectifier and OTA). The
-runs are given below.
+the netlists that signoff gives it: each leaf's own extraction, and the
+macro's for k. The runs are given below.
 
 =====================  ====================================================
 Fit                    Block simulation
@@ -258,8 +298,8 @@ Fit                    Block simulation
 n                      DC: inverse slope of S2 against VO at VO = VB + A
 rho                    DC: M1's gate at which S1 meets S2 with VO at
                        VB + A; n·UT·ln(rho) is VB + A less that gate
-k                      AC: S1 over the pin at the carrier, loop closed at
-                       the DC-equivalent input
+k                      AC: S1 over the pin at the carrier on the macro,
+                       loop closed at the DC-equivalent input
 Vos                    DC: the OTA's input difference at which it gives no
                        current into its output, held at VB + A
 dVf                    DC: A less OUTP - OUTN, gates at VDC + A and VDC
@@ -271,22 +311,23 @@ The model bench (``python3 -m model.bench``) first runs the whole detector
 at 400 mV and 2.4 GHz under the function bench's conditions, then fits the
 model at the amplitude measured at the pin in that run, and prints
 agreement_pct, the model less the transistors in % of A (``signoff run``,
-commit 09bc191). The fits at tt are given below, at the pin amplitude of 396.8 mV.
+commit @RUN@). The fits at tt are given below, at the pin amplitude of 401.3
+mV.
 
 ==========================  ===========
 Fit or figure               tt
 ==========================  ===========
-n                           1.199
-n·UT·ln(rho)                93.0 mV
-rho                         20.07
-k                           4.92 %
-Vos                         -197 uV
-dVf                         4.82 mV
+n                           1.198
+n·UT·ln(rho)                92.9 mV
+rho                         20.06
+k                           4.99 %
+Vos                         -196 uV
+dVf                         4.88 mV
 Tail ratio                  1.000
-Model, OUTP - OUTN          395.11 mV
-Transistors, OUTP - OUTN    390.46 mV
-agreement_pct               1.17 %
-Model's own error           -0.44 %
+Model, OUTP - OUTN          398.75 mV
+Transistors, OUTP - OUTN    393.99 mV
+agreement_pct               1.19 %
+Model's own error           -0.64 %
 ==========================  ===========
 
 rho reads 20, not the width ratio of 10, because it is the value that makes
@@ -316,16 +357,17 @@ ngspice has no periodic noise analysis and the rectifier switches, so the
 noise below is an estimate from ``.noise``. It is the small-signal output
 noise of OUTP - OUTN with the loop held at its DC-equivalent operating point,
 M1's gate at the level where its source sits as a 400 mV tone leaves it, at
-tt (``signoff sim signoff/peaksense.toml model --corner tt``, commit
-952fd56).
+tt (the model bench of ``signoff run signoff/peaksense.toml``, commit
+@RUN@). The loop is built from the leaves' extractions, as in the loop
+bench, without the macro's top-level wiring, which adds no resistor.
 
 =================================  ==================
 Figure                             Estimate
 =================================  ==================
 Density at 1 kHz                   789 nV/sqrt(Hz)
-Density at 1 MHz                   99.3 nV/sqrt(Hz)
-Density at 100 MHz                 10.3 nV/sqrt(Hz)
-Integrated, 1 kHz to 100 MHz       416 uV rms
+Density at 1 MHz                   98.6 nV/sqrt(Hz)
+Density at 100 MHz                 10.0 nV/sqrt(Hz)
+Integrated, 1 kHz to 100 MHz       408 uV rms
 =================================  ==================
 
 The band is 1 kHz to 100 MHz. At its upper edge the density has fallen to a
@@ -334,15 +376,20 @@ that a sample on the ADC's capacitor takes. Below 1 kHz the density keeps
 rising as flicker noise does. That noise reads as a slow drift of the
 offset, and the density at 1 kHz stands for it. The same run checks that
 each of the five poly resistors (R_in, the two VDC filter resistors, the
-nbias filter resistor and the OTA's zero resistor) makes noise. At 300 mV
+nbias filter resistor and the OTA's zero resistor) makes noise. The bias
+cell's four dummy resistors have both ends on vss, carry no current and make
+no noise, so the check passes over them. At 300 mV
 the integrated noise is 0.14% of A.
 
 7. Typical curves
 =================
 
 The curves are made by ``make datasheet`` (doc/plots.py), which names the run
-behind each one, and were last made at commit 952fd56. They are at tt unless
-the curve says otherwise.
+behind each one. Figures 2 to 9 were made at commit @RUN@, on the macro.
+Figure 1 reads runs/model_sweep.csv, which ``make model-sweep`` made at commit
+6c244be, before the bias cell, the followers and the macro were drawn, and
+which has not been run again since. The curves are at tt unless they say
+otherwise.
 
 The detection error against amplitude (figure 1) shows the model at tt,
 slow and fast as lines and the detect bench as points. Its scale is linear to
@@ -367,9 +414,12 @@ The detected value against temperature (figure 2) is OUTP - OUTN less A at
 
    Figure 4. Rectifier loop gain at 400 mV (loop bench, tt).
 
-The drawn cells are rendered from their GDS in the kit's layer colours
-(figures 5 and 6). M2 sits between the M1 fingers on the upper row, with the
-tails to its right, and C1 and C2 below.
+The drawn cells and the macro are rendered from their GDS in the kit's layer
+colours (figures 5 to 9). In the rectifier, M2 sits between the M1 fingers on
+the upper row, with the tails to its right, and C1 and C2 below. In the
+macro, the rectifier and the OTA form the bottom row and the bias cell and
+the followers the top row, with the channel of VO, VDC, nbias and pbias
+tracks between them.
 
 .. figure:: figures/layout_rectifier.png
 
@@ -378,3 +428,15 @@ tails to its right, and C1 and C2 below.
 .. figure:: figures/layout_ota.png
 
    Figure 6. OTA layout (layout/ota.tcl).
+
+.. figure:: figures/layout_bias.png
+
+   Figure 7. Bias cell layout (layout/bias.tcl).
+
+.. figure:: figures/layout_followers.png
+
+   Figure 8. Follower pair layout (layout/followers.tcl).
+
+.. figure:: figures/layout_peaksense.png
+
+   Figure 9. Detector macro layout (layout/peaksense.tcl).

@@ -24,7 +24,9 @@ single-bench runs on the schematic of commit 6c3377d. A review of the first
 landing and of the planned layout work added R14 to R19, and drawing the
 cells found R20. R21 is a finding of the plan review that only the model
 could cover. Figures of R14 to R21 name their runs. From R14 on, the
-rectifier and OTA are simulated as extracted layouts.
+rectifier and OTA are simulated as extracted layouts. A review of the work
+planned for the whole macro found R22 to R25, and from R22 on every row
+simulates the macro's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +241,52 @@ rectifier and OTA are simulated as extracted layouts.
      - Row model (model bench, signoff run at commit 09bc191). The test
        test_feedthrough_scales_the_amplitude_by_one_less_n_k in
        tests/test_model.py.
+   * - R22
+     - The macro's GDS was not remade when a leaf inside it changed, and a
+       fresh build could draw the macro before its leaves. A fault that
+       patches layout/rectifier.tcl would then leave the old macro, with a
+       two-finger replica, in every bench, and function_tt would stay at
+       -1.74%.
+     - Faults escape
+     - The macro's GDS and LEF depend on the four leaf GDS files as well as
+       on layout/peaksense.tcl, which reads the leaves' GDS and never
+       redraws them. The script places the OTA and the S1/S2 channel from
+       the rectifier's drawn width, so a fault that widens the rectifier
+       still builds a clean macro.
+     - Faults check of signoff/peaksense.toml (signoff run, commit @RUN@):
+       under the replica-width patch function_tt reads @RWFAULT@ on the
+       macro, and under the doubled tail tail_ratio reads @TDFAULT@.
+   * - R23
+     - The model's block decks and its noise deck instantiated the wire-load
+       parts that the macro removes, and the model benches listed only the
+       four leaves, so their whole-detector run would not have been the
+       macro that the other benches judge.
+     - Model and tail_ratio fail
+     - model/blocks.py and model/noise.py drop the wire-load parts. The
+       feedthrough fit and the whole-detector run instantiate peaksense,
+       and both model benches list it in ``cell`` beside the leaves.
+     - Rows model (1.19%) and tail_ratio (1.000) on the macro (signoff run,
+       commit @RUN@), and the doubled-tail fault.
+   * - R24
+     - The bias cell's dummy resistors have both ends on vss. They stay in
+       the simulated extraction, make exactly no noise, and would stop the
+       noise check, which refuses any silent poly resistor.
+     - Model fails
+     - The noise check skips a resistor whose two ends are on one net.
+     - Row model, whose noise run counts the five connected poly resistors
+       beside the four dummies (signoff run, commit @RUN@). The tests
+       test_shorted_dummy_resistor_is_skipped and
+       test_silent_resistor_is_found in tests/test_model.py.
+   * - R25
+     - Each fF from in to OUTP or OUTN puts about 0.65 mV of 100 MHz ripple
+       on the output at ff_passives_high, against the settle bench's 4 mV
+       band, and VDC is exposed the same way. 3.5 fF would take the rise
+       from 217 to about 250 ns.
+     - settle_rise at ff_passives_high
+     - The in pin has the macro's left edge to itself, between vss, and the
+       input runs 14.8 um to M1's gates, away from S1, VO, VDC, OUTP and
+       OUTN. The top-level wiring couples in to OUTP and OUTN by 0 fF, to
+       VO by 0.03 fF and to VDC by 0.04 fF (macro extraction, signoff run
+       of signoff/macro.toml, commit d61653c).
+     - settle_rise at every corner on the macro: 216.7 ns at
+       ff_passives_high (signoff run, commit @RUN@).

@@ -27,7 +27,7 @@ section 2, Detection principle.
         |                     +--------------------(+)| 5T core, lvt   |
         |                                             | pair, CS stage |---+-- VO
         |   R_in 46 k                      S2 -----(-)| Miller 1 pF    |   |
-        +---/\/\--- VB (5.2 pF)             |         +----------------+   |
+        +---/\/\--- VB (5.0 pF)             |         +----------------+   |
         |           bias: ibias mirrors,    +-- C2 0.1 pF                  |
         |           VB diode, enable        +-- M2 (2 x 5/0.5) -- gate ----+
         |
@@ -39,14 +39,13 @@ section 2, Detection principle.
                        VDC --- follower (same)                          --- outn
 ```
 
-The leaf cells are xschem schematics in cells/. The rectifier and the OTA
-are also drawn, by the Magic Tcl scripts in layout/, and every row of the
-detector simulates their extracted netlists (section 4). The bias cell and
-the followers stay schematic. The top level, spice/peaksense.spice, is
-hand-written SPICE. It includes no leaf netlist, because signoff supplies
-each cell, and it holds the estimated wire loads: the bias and follower
-cells' own wiring, and the wiring between the rectifier, the OTA and the
-input pin, which no layout holds yet.
+The leaf cells are xschem schematics in cells/, and every one is also drawn
+by a Magic Tcl script in layout/. The top cell, peaksense, is drawn too: it
+places the four leaves and draws the wiring between them (section 4). Its
+netlist, spice/peaksense.spice, is hand-written SPICE and serves as the lvs
+reference of the macro. Every row of the detector simulates the macro's own
+extraction, leaves and top-level wiring together, and no wire load is
+estimated any more.
 
 ## 2. Ports
 
@@ -70,98 +69,191 @@ low-pass.
 ## 3. Results
 
 The table below gives every row of the specification and of the project's own
-configuration. The rectifier and OTA are their extracted layouts (capacitance
-only), and the bias cell and followers are schematics with estimated wire
-loads and junction areas. Each figure comes from `signoff run
-signoff/peaksense.toml` at commit 09bc191, which gave the same transistor
-figures as the single-bench runs at commit 64765cb. The datasheet,
-doc/datasheet.rst, gives each row's worst figure, the model and the noise
-estimate. ff_passives_high is the project's own corner (ff, 1.98 V,
+configuration. Every figure comes from the macro's extraction (capacitance
+only): the four drawn leaves and the top-level wiring between them, flat. The
+figures come from `signoff run signoff/peaksense.toml` at commit @RUN@. The
+datasheet, doc/datasheet.rst, gives each row's worst figure, the model and the
+noise estimate. ff_passives_high is the project's own corner (ff, 1.98 V,
 85 C, resistors and capacitors high), where the hold node settles slowest.
 
 | Row               | Limit           | tt            | slow           | fast          | ff_passives_high | Status  |
 |-------------------|-----------------|---------------|----------------|---------------|------------------|---------|
-| function_tt       | -5 to 5 %       | -1.74         |                |               |                  | met     |
-| function          | -5 to 5 %       | -1.74         | -2.67          | -0.73         | -0.41            | met     |
-| detect_error      | -5 to 5 %       | -2.97 to 1.19 | -3.45 to -0.48 | -2.45 to 3.05 | -2.01 to 3.33    | met     |
-| hf_vs_lf          | -2 to 2 %       | 0.14          |                |               |                  | met     |
-| drift             | at most 12 mV   | 9.32          | 9.20           | 9.40          | 9.14             | met     |
-| offset_sigma      | at most 5 mV    | 2.49 (30 samples) |            |               |                  | met     |
+| function_tt       | -5 to 5 %       | -1.87         |                |               |                  | met     |
+| function          | -5 to 5 %       | -1.87         | -2.76          | -0.93         | -0.55            | met     |
+| detect_error      | -5 to 5 %       | -3.14 to 0.92 | -3.56 to -0.67 | -2.69 to 2.69 | -2.19 to 3.05    | met     |
+| hf_vs_lf          | -2 to 2 %       | 0.04          |                |               |                  | met     |
+| drift             | at most 12 mV   | 9.15          | 9.02           | 9.20          | 9.01             | met     |
+| offset_sigma      | at most 5 mV    | 2.94 (30 samples) |            |               |                  | met     |
 | settle_rise       | at most 250 ns  | 168           | 186            | 167           | 217              | met     |
-| settle_fall       | at most 5000 ns | 352           | 381            | 332           | 402              | met     |
-| loop_pm           | at least 55 deg | 76.3          | 76.2           | 67.9          | 79.8             | met     |
+| settle_fall       | at most 5000 ns | 352           | 372            | 332           | 403              | met     |
+| loop_pm           | at least 55 deg | 76.3          | 75.2           | 68.0          | 79.6             | met     |
 | supply_current    | at most 45 uA   | 32.6          |                |               |                  | met     |
-| startup           | at most 10 us   | 4.15          | 4.43           | 3.59          | 4.71             | met     |
-| model             | -1.5 to 1.5 %   | 1.17          |                |               |                  | met     |
-| stretch_200mv     | -10 to 10 %     | 8.28          | 4.68           | 12.33         | 12.29            | missed (stretch) |
-| stretch_5ghz      | -3 to 3 %       | 0.43          |                |               |                  | met (stretch) |
-| detect_dc_coupled | -5 to 5 %       | -3.05 to 1.07 | -3.49 to -0.48 | -2.62 to 2.72 | -2.04 to 3.34    | met (own row) |
+| startup           | at most 10 us   | 4.51          | 4.71           | 3.76          | 4.90             | met     |
+| model             | -1.5 to 1.5 %   | 1.19          |                |               |                  | met     |
+| stretch_200mv     | -10 to 10 %     | 7.89          | 4.43           | 11.77         | 11.88            | missed (stretch) |
+| stretch_5ghz      | -3 to 3 %       | 0.26          |                |               |                  | met (stretch) |
+| detect_dc_coupled | -5 to 5 %       | -3.22 to 0.84 | -3.63 to -0.68 | -2.83 to 2.45 | -2.22 to 3.09    | met (own row) |
 | ota_gain          | at least 54 dB  | 82.8          | 83.4           | 80.8          | 80.8             | met (own row) |
-| headroom          | at least 50 mV  | 84            | 75             | 93            | 93               | met (own row) |
+| headroom          | at least 50 mV  | 83.8          | 75.7           | 92.3          | 92.3             | met (own row) |
 | tail_ratio        | 0.95 to 1.05    | 1.000         | 1.000          | 1.000         | 1.000            | met (own row) |
 
 A range gives the least and the greatest value over the row's amplitudes
 (300, 400 and 500 mV). Each other figure is the worst over the row's runs. The
-function rows take the worse of 2.4 GHz and 100 MHz. At tt and 400 mV the
-2.4 GHz error is -1.61% and the 100 MHz error -1.74%. In signoff's table every
-row reads "met on the schematic", because the bias cell and the followers
-are not drawn. The model row is the Python model less the transistors at
+function rows take the worse of 2.4 GHz and 100 MHz. In signoff's table every
+row now reads "met" with no mention of the schematic, because every cell has
+its layout. The model row is the Python model less the transistors at
 400 mV, and tail_ratio is the model's fit of the replica's tail over the
 rectifier's. A replica tail of twice the width reads 2.00 and moves the
 model's own error at 400 mV from -0.52% to +7.15% (signoff sim of the
 model_fits bench at tt, commit 952fd56, without and with
 tests/faults/replica_tail_doubled.patch).
 
+The table below compares each binding row's worst figure before the macro was
+drawn (commit 477f093: rectifier and OTA drawn, bias cell, followers and the
+wiring between cells estimated) with the macro's extraction.
+
+| Row               | Limit           | Before (477f093) | Macro (@RUN@) |
+|-------------------|-----------------|------------------|---------------|
+| function_tt       | -5 to 5 %       | -1.74            | -1.87         |
+| function          | -5 to 5 %       | -2.67            | -2.76         |
+| detect_error      | -5 to 5 %       | -3.45 to 3.33    | -3.56 to 3.05 |
+| hf_vs_lf          | -2 to 2 %       | 0.14             | 0.04          |
+| drift             | at most 12 mV   | 9.40             | 9.20          |
+| offset_sigma      | at most 5 mV    | 2.49             | 2.94          |
+| settle_rise       | at most 250 ns  | 216.8            | 216.7         |
+| settle_fall       | at most 5000 ns | 402.4            | 402.5         |
+| loop_pm           | at least 55 deg | 67.9             | 68.0          |
+| supply_current    | at most 45 uA   | 32.6             | 32.6          |
+| startup           | at most 10 us   | 4.71             | 4.90          |
+| model             | -1.5 to 1.5 %   | 1.17             | 1.19          |
+| detect_dc_coupled | -5 to 5 %       | -3.49 to 3.34    | -3.63 to 3.09 |
+| ota_gain          | at least 54 dB  | 80.8             | 80.8          |
+| headroom          | at least 50 mV  | 74.9             | 75.7          |
+
+With the bias cell, the followers and the wiring between cells drawn, the
+detected value reads 0.1 to 0.2% of A lower at tt and 400 mV.
+The offset sigma is a 30-sample estimate, whose own 95% range is about -20%
+to +30% of the true sigma. The extracted bias cell and followers draw their
+mismatch finger by finger, so the 30 fixed seeds fall on other devices than
+before and the estimate moved from 2.49 to 2.94 mV.
+
 detect, settle, loop, function, drift and startup were also run on the
-extracted core at seven more crossings of process, supply, temperature and
-passives (runs/crossings.md, commit 64765cb). From 300 to 500 mV they read
--3.92% to +3.76%, the 6 dB rise settles in 226 ns or less, drift is 9.72 mV or
-less, start-up takes 4.80 us or less, and every crossing keeps 75 mV or more
-of headroom, 69 degrees or more of phase margin and 66.6 dB or more of OTA
-gain.
+macro's extraction at seven more crossings of process, supply, temperature and
+passives (runs/crossings.md, commit @CROSS@). @CROSSINGS@
 
-The drawn cells have configurations of their own, each signed off at tt, slow
-and fast on its extraction with drc, lvs and pex.
+Every drawn cell and the macro have configurations of their own, each signed
+off at tt, slow and fast on its own extraction with drc, lvs and pex, and the
+macro with its LEF abstract too. The figures come from `signoff run` of each
+configuration at commit @RUN@.
 
-| Configuration         | Own row         | Limit            | tt    | slow  | fast  |
-|-----------------------|-----------------|------------------|-------|-------|-------|
-| signoff/rectifier.toml | replica_cancel | -5 to 15 % of A  | 2.73 to 7.89 | -0.30 to 2.66 | 5.73 to 13.01 |
-| signoff/ota.toml      | ota_block_gain  | at least 54 dB   | 83.5  | 83.7  | 82.3  |
+| Configuration          | Own row          | Limit             | tt           | slow          | fast          |
+|------------------------|------------------|-------------------|--------------|---------------|---------------|
+| signoff/rectifier.toml | replica_cancel   | -5 to 15 % of A   | 2.73 to 7.89 | -0.30 to 2.66 | 5.73 to 13.01 |
+| signoff/ota.toml       | ota_block_gain   | at least 54 dB    | 83.5         | 83.7          | 82.3          |
+| signoff/bias.toml      | bias_vb          | 500 to 720 mV     | 602          | 671           | 543           |
+| signoff/bias.toml      | bias_tail        | 1.2 to 1.5 uA     | 1.35         | 1.33          | 1.37          |
+| signoff/followers.toml | gate_source_diff | -10 to 20 mV      | 4.87         | 5.27          | 4.78          |
+| signoff/macro.toml     | macro_error      | -5 to 5 %         | -1.83        | -2.65         | -0.93         |
 
 replica_cancel is the replica gate at balance less VB + A, with the input held
 at the DC level that gives M1 the mean current of a tone of amplitude A. It
 holds n·UT at 35 mV, so it reads above the transient detection error, and
-more so when hot. A replica drawn at M1's width reads -16 to -23%. The
-figures come from `signoff run` of each configuration at commit 09bc191.
+more so when hot. A replica drawn at M1's width reads -16 to -23%. bias_vb is
+VB with R_in to an open input, and bias_tail the current of one rectifier
+tail from nbias, with the other three tails of the nbias line beside it.
+In one-off runs on an edited copy of the netlist, not kept, MREF at twice its
+width took the tail to 0.56 to 0.65 uA. gate_source_diff is the followers' VGS
+on inp less that on inn, with inp 400 mV above inn. In the same kind of run, a
+follower with its body on vss instead of its source read -32 or +97 mV at tt.
+macro_error is the detection error of the macro alone at
+400 mV and 2.4 GHz.
 
 ## 4. Layout
 
-The rectifier and the OTA are drawn from the kit's device generators by
-layout/rectifier.tcl and layout/ota.tcl. Each script places its devices in
-rows, one generator call a finger, and draws the straps, taps and labels.
-Matching is set by the finger order, given in the table below.
+Every cell is drawn from the kit's device generators by its own short Magic
+Tcl script in layout/. Each leaf script places its devices in rows, one
+generator call a finger, and draws the straps, taps and labels. Matching is
+set by the finger order, given in the table below.
 
-| Cell      | Devices                | Order (left to right)                         |
-|-----------|------------------------|-----------------------------------------------|
-| rectifier | M1, M2 (5/0.5 fingers) | D, 5 M1, M2, 10 M1, M2, 5 M1, D               |
-| rectifier | tails (3/3 fingers)    | D, T1, T2, T2, T1, D                          |
-| ota       | pair (10/2.5 fingers)  | D, A, B, B, A, A, B, B, A, D                  |
-| ota       | load (8/4 fingers)     | D, A, B, B, A, D                              |
+| Cell      | Devices                          | Order (left to right)            |
+|-----------|----------------------------------|----------------------------------|
+| rectifier | M1, M2 (5/0.5 fingers)           | D, 5 M1, M2, 10 M1, M2, 5 M1, D  |
+| rectifier | tails (3/3 fingers)              | D, T1, T2, T2, T1, D             |
+| ota       | pair (10/2.5 fingers)            | D, A, B, B, A, A, B, B, A, D     |
+| ota       | load (8/4 fingers)               | D, A, B, B, A, D                 |
+| bias      | MREF, MPREF (4/3 fingers)        | D, A, B, B, A, D                 |
+| bias      | MPDIODE, MVBSRC (4/2 fingers)    | D, A, B, B, A, D                 |
+| bias      | resistors (0.35 x 44.5 um)       | D, R_in, RDC1, RDC2, D           |
+| followers | tails (4/3 fingers)              | D, A, B, B, A, D                 |
 
-D is a dummy with every terminal on its own supply, which lvs drops. M2 sits
-on M1's centroid, so a gradient along the row moves both alike. Alternate
-fingers of the rectifier row are mirrored, so that neighbours share a net,
-which about halves the coupling from S1 to vdd. C1, C2 and Cc are the kit's MIM
-capacitor and RZ is the kit's 0.35 um high-po resistor. Every port is
-labelled on metal in the cell's top, and the OTA's inner nets tail, mirror,
-stage and zero are labelled too, because benches probe them.
+D is a dummy with every terminal on its own supply, which lvs drops and the
+simulations keep. M2 sits on M1's centroid, so a gradient along the row moves
+both alike. Alternate fingers of the rectifier row are mirrored, so that
+neighbours share a net, which about halves the coupling from S1 to vdd. C1,
+C2, Cc, CNB, CDC1, CDC2 and CVB are the kit's MIM capacitor, and the resistors
+are the kit's 0.35 um high-po resistor. CVB is four units of 24.9 um, 5.03 pF
+in all, drawn in the schematic as four instances so that lvs matches unit for
+unit. The bias cell's MIM sits beside its devices, not over them. The two
+followers (8 fingers of 10/2 each) stand mirror-symmetric in one deep n-well
+on vdd, split by an n-well bar into two isolated p-wells. Each p-well's tap
+ring is tied to its own follower's source. Every port is labelled on metal in
+the cell's top, and the OTA's inner nets tail, mirror, stage and zero are
+labelled too, because benches probe them.
 
-signoff/rectifier.toml and signoff/ota.toml sign each cell off on its own:
-zero drc errors in Magic's full rules and the kit's KLayout deck, an lvs
-match, and an own row on the extracted cell (section 3). Two faults are
-planted as patches (tests/faults/). One gives M2 the width of M1 in the
-schematic and the layout alike, so lvs still matches and function_tt fails.
-The other puts one M1 finger's source on the S2 strap, which lvs catches.
+The macro, layout/peaksense.tcl, reads the four leaves from the GDS files
+that their scripts wrote and never redraws them, so `make layout` draws it
+last and redraws it whenever a leaf changes. It places the rectifier and the
+OTA in the bottom row and the bias cell and followers above them, and draws
+the wiring with explicit straps. The table below gives the nets between the
+cells.
+
+| Net        | Route                                                                  |
+|------------|------------------------------------------------------------------------|
+| in         | metal2 from the left edge to M1's gate strap, and up to R_in           |
+| S1, S2     | mirror images: metal2 stub, 4.875 um of metal3, metal2 onto the OTA's gate strap |
+| VO         | metal4 track in the channel from the OTA output to M2's gates and the OUTP follower |
+| VDC, nbias, pbias | metal4 tracks in the channel between the rows                   |
+| vdd, vss   | metal1 rails with substrate taps, vss on the bottom and left edges, vdd on the top and right |
+
+The RF input enters on the left edge, with vss below it and a vss shield above
+it. It runs 14.8 um on metal2 to M1's gate strap, with a branch of 22 um up to
+R_in, and is kept away from
+S1, VO, VDC, OUTP and OUTN. The top-level wiring adds 3.3 fF on in, 4.5 fF on
+S1, 5.5 fF on S2 and 15.9 fF on VO, and couples in to VO by 0.03 fF and to VDC
+by 0.04 fF. It adds no coupling from in to S1, OUTP or OUTN (signoff run
+signoff/macro.toml at commit d61653c, net totals of the macro's extraction
+less the leaves' own). The nets s1, s2, vo, vb, vdc, nbias and pbias are
+labelled in the macro's top cell, so that they keep their names in its flat
+extraction. The OTA's inner nets take the instance's name there, as
+xota_stage.
+
+The macro is 181.0 x 134.0 um (24,254 um²) in its LEF abstract,
+build/layout/peaksense.lef, which Magic writes with the inner geometry as
+obstructions. Its pins, all at the edge, are given in the table below.
+
+| Pin   | Layer  | Edge  | Position (um)                 |
+|-------|--------|-------|-------------------------------|
+| vdd   | metal1 | top   | y 132.0 to 134.0, x 0 to 179.9 |
+| vss   | metal1 | left  | x 0 to 2.0, y 1.7 to 39.3     |
+| in    | metal2 | left  | y 41.15 to 41.75              |
+| en    | metal2 | top   | x 16.1 to 16.7                |
+| ibias | metal2 | top   | x 22.2 to 22.8                |
+| outp  | metal2 | top   | x 143.5 to 144.1              |
+| outn  | metal2 | top   | x 164.9 to 165.5              |
+
+![peaksense macro](doc/figures/layout_peaksense.png)
+
+Each leaf and the macro is signed off on its own: zero drc errors in Magic's
+full rules and the kit's KLayout deck, an lvs match, and an own row on its
+extraction (section 3). The leaves occupy 2,580 um² (rectifier), 2,712 um²
+(OTA), 9,450 um² (bias) and 1,098 um² (followers). Four faults are planted as
+patches (tests/faults/). One gives M2 the width of M1 in the schematic and
+the layout alike, so lvs still matches and function_tt fails on the macro,
+whose script places the OTA from the rectifier's drawn width, so a widened
+rectifier still fits. One doubles
+the replica's tail in both views, which the model's tail_ratio catches. One
+puts one M1 finger's source on the S2 strap, and one taps a follower's
+isolated p-well to vss instead of its source, and lvs catches both.
 
 ## 5. Use
 
@@ -173,7 +265,7 @@ The project needs these tools on PATH, with the kit under PDK_ROOT:
   stretch_200mv, which gates nothing, and every configuration ends in
   `SIGNOFF PASS`, with `--release` too.
 - xschem, for the leaf netlists, and ngspice 45.
-- Magic, for the layouts, with netgen and KLayout, which signoff calls for
+- Magic, for the layouts and the macro's LEF abstract, with netgen and KLayout, which signoff calls for
   extraction, lvs and drc.
 - GNU make, patch and awk, and Python 3 with pip. `make check` installs the
   pinned packages of requirements.txt (numpy, scipy, matplotlib, pytest)
@@ -184,8 +276,8 @@ The commands are:
 
 ```
 make sim          # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude, OUTP - OUTN, error in %
-make layout       # build/layout/rectifier.gds and ota.gds from the Magic scripts
-make check        # the test command: packages, netlists and layouts, tests, signoff run on each configuration
+make layout       # the four leaves' GDS, then the macro's GDS and LEF, from the Magic scripts
+make check        # the test command: packages, netlists and layouts, tests, signoff run on every configuration
 make crossings    # detect, settle, loop, function, drift and startup at the crossings, outside CI
 make model-sweep  # model from 50 to 600 mV against detect points at tt, slow and fast, outside CI
 make datasheet    # curves of doc/datasheet.rst, remade from the runs they name
@@ -199,10 +291,10 @@ make datasheet    # curves of doc/datasheet.rst, remade from the runs they name
 | Path        | Contents                                                  |
 |-------------|-----------------------------------------------------------|
 | cells/      | leaf schematics: bias, rectifier, ota, followers           |
-| layout/     | Magic Tcl scripts of the drawn rectifier and OTA           |
-| spice/      | hand-written top level and wire-load parts                |
+| layout/     | Magic Tcl scripts of the four leaves and the macro         |
+| spice/      | hand-written top level, the macro's lvs reference          |
 | benches/    | ngspice testbenches, one per figure group, and their shared measurements in benches/measure/ |
-| signoff/    | sign-off configurations (detector, rectifier, OTA), locked limits copy, pending list |
+| signoff/    | sign-off configurations (detector, macro, each leaf), locked limits copy, pending list |
 | runs/       | configurations for the corner crossings and the model sweep, run outside CI, and their records |
 | tests/      | netlist test, measurement and model tests with known answers (inputs in tests/cases/), planted faults |
 | model/      | Python model of the rectifier law, its block fits, noise estimate and sweep |
