@@ -250,15 +250,6 @@ via1 $x_tap $y_strap
 # ------------------------------------------------------------------------------
 # en, ibias, outp and outn leave the top row straight up to the top edge.
 
-foreach {leaf pad net} [list \
-        bias      $bias_pad(en)        en \
-        bias      $bias_pad(ibias)     ibias \
-        followers $followers_pad(outp) outp \
-        followers $followers_pad(outn) outn] {
-    lassign [at $leaf [expr {$pad + 0.5}] $height($leaf)] x y
-    wire m2 $x [expr {$y - 0.5}] $x [expr {$top - 0.3}]
-}
-
 proc pin {name layer x0 y0 x1 y1 class use} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
@@ -267,16 +258,23 @@ proc pin {name layer x0 y0 x1 y1 class use} {
     port use $use
 }
 
-set number 1
-foreach {name layer x0 y0 x1 y1 class use} [list \
-        vdd   m1 0 [expr {$top - $rail}] 2.0 $top                           inout  power \
-        vss   m1 0 [expr {$rail + 1.0}] 2.0 [expr {$y_in - 3.0}]            inout  ground \
-        en    m2 [expr {[lindex [at bias $bias_pad(en) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at bias $bias_pad(en) 0] 0] + 0.8}] $top input signal \
-        ibias m2 [expr {[lindex [at bias $bias_pad(ibias) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at bias $bias_pad(ibias) 0] 0] + 0.8}] $top input analog \
-        in    m2 0 [expr {$y_in - 0.3}] 0.6 [expr {$y_in + 0.3}]            input  analog \
-        outp  m2 [expr {[lindex [at followers $followers_pad(outp) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at followers $followers_pad(outp) 0] 0] + 0.8}] $top output analog \
-        outn  m2 [expr {[lindex [at followers $followers_pad(outn) 0] 0] + 0.2}] [expr {$top - 0.6}] [expr {[lindex [at followers $followers_pad(outn) 0] 0] + 0.8}] $top output analog] {
-    pin $name $layer $x0 $y0 $x1 $y1 $class $use
+array set pins [list \
+    vdd [list m1 0 [expr {$top - $rail}] 2.0 $top inout power] \
+    vss [list m1 0 [expr {$rail + 1.0}] 2.0 [expr {$y_in - 3.0}] inout ground] \
+    in  [list m2 0 [expr {$y_in - 0.3}] 0.6 [expr {$y_in + 0.3}] input analog]]
+
+foreach {leaf pad net class use} [list \
+        bias      $bias_pad(en)        en    input  signal \
+        bias      $bias_pad(ibias)     ibias input  analog \
+        followers $followers_pad(outp) outp  output analog \
+        followers $followers_pad(outn) outn  output analog] {
+    lassign [at $leaf [expr {$pad + 0.5}] $height($leaf)] x y
+    wire m2 $x [expr {$y - 0.5}] $x [expr {$top - 0.3}]
+    set pins($net) [list m2 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top $class $use]
+}
+
+foreach net {vdd vss en ibias in outp outn} {
+    pin $net {*}$pins($net)
 }
 
 save peaksense
