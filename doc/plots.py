@@ -29,7 +29,7 @@ DRIFT  = ["drift",  "--corner", "tt"]
 SETTLE = ["settle", "--corner", "tt"]
 LOOP   = ["loop",   "--corner", "tt", "--at", "amp=0.4"]
 
-NETLIST = "extracted rectifier and OTA with schematic bias and followers"
+NETLIST = "extracted macro"
 
 SWEEP_CORNERS     = ["tt", "slow", "fast"]
 SWEEP_TRANSISTORS = [200, 300, 400, 500, 600]
@@ -156,7 +156,7 @@ class Run:
                 self.figures[name] = float(value)
 
         # every caption names the netlist, so the run must have used it
-        if "Schematic of bias, followers;" not in result.stdout:
+        if "Configured netlists;" not in result.stdout or "Schematic of" in result.stdout:
             raise RuntimeError(f"signoff sim {self.bench}: netlist is not the " + NETLIST)
 
         folders = sorted((self.out / "spec" / self.bench).iterdir())
@@ -371,8 +371,8 @@ def plot_error_vs_amplitude(path):
                 Patch(facecolor="0.85", label=f"specification, ±{SPEC_ERROR:g}%")]
     axes.legend(handles=handles, ncol=2, loc="upper right", frameon=False)
     figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.24)
-    caption(figure, f"Lines: model. Points: transistors, {NETLIST}. Error scale linear to ±10%, "
-                    f"logarithmic beyond. From {shown(path)}.")
+    caption(figure, f"Lines: model. Points: transistors, on the netlists that the sweep's record "
+                    f"names. Error scale linear to ±10%, logarithmic beyond. From {shown(path)}.")
     save(figure, "error_vs_amplitude.png", sweep_record(path))
 
 

@@ -47,6 +47,15 @@ reference of the macro. Every row of the detector simulates the macro's own
 extraction, leaves and top-level wiring together, and no wire load is
 estimated any more.
 
+signoff/peaksense.toml lists peaksense with its layout beside the four
+leaves, each with its own. signoff extracts the listed macro flat, drops the
+deck's own subcircuit of that name, and still gives a bench that instantiates
+a leaf that leaf's own extraction. In the generated run.sp of the detect bench
+(tt, 400 mV, commit @RUN@) the deck's include of spice/peaksense.spice is
+gone, and its cells.spice holds one subcircuit, the macro's flat extraction
+with 129 devices. The loop bench's cells.spice holds the four leaves'
+extractions instead, and so do the model's block fits.
+
 ## 2. Ports
 
 The top cell `peaksense` has these ports, in this order.
@@ -133,7 +142,7 @@ wiring between cells estimated) with the macro's extraction.
 With the bias cell, the followers and the wiring between cells drawn, the
 detected value reads 0.1 to 0.2% of A lower at tt and 400 mV.
 The offset sigma is a 30-sample estimate, whose own 95% range is about -20%
-to +30% of the true sigma. The extracted bias cell and followers draw their
+to +34% of the true sigma. The extracted bias cell and followers draw their
 mismatch finger by finger, so the 30 fixed seeds fall on other devices than
 before and the estimate moved from 2.49 to 2.94 mV.
 
