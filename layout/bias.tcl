@@ -207,6 +207,17 @@ via2 $line(enb) 10.6
 via1 17.72 6.0
 vwire metal2 17.72 6.0 7.0
 
+# Left and right stripes of the single finger at x in a mirror row, and which
+# of them is the source. Sources face outwards from the row's middle.
+proc stripes {x l index} {
+    set left [column $x 1 $l 0]
+    set right [column $x 1 $l 1]
+    if {$index < 3} {
+        return [list $left $right $left $right]
+    }
+    return [list $left $right $right $left]
+}
+
 # ------------------------------------------------------------------------------
 # NMOS mirror: dummy A B B A dummy, A = MREF, B = MPREF
 # ------------------------------------------------------------------------------
@@ -218,15 +229,7 @@ array set track {vss 5.7  ibias 7.0  pbias 8.3}
 
 foreach role {D A B B A D} i {0 1 2 3 4 5} {
     set x [expr {21.0 + 4.0 * $i}]
-    set left [column $x 1 3 0]
-    set right [column $x 1 3 1]
-    if {$i < 3} {
-        set source $left
-        set drain $right
-    } else {
-        set source $right
-        set drain $left
-    }
+    lassign [stripes $x 3 $i] left right source drain
     switch $role {
         D {
             device mirror_dummy$i nfet_01v8 $x 7.0 w 4 l 3 nf 1 guard 0 topc 0 botc 1
@@ -273,15 +276,7 @@ via2 $line(nbias) 3.5
 
 foreach role {D A B B A D} i {0 1 2 3 4 5} {
     set x [expr {22.0 + 3.0 * $i}]
-    set left [column $x 1 2 0]
-    set right [column $x 1 2 1]
-    if {$i < 3} {
-        set source $left
-        set drain $right
-    } else {
-        set source $right
-        set drain $left
-    }
+    lassign [stripes $x 2 $i] left right source drain
     switch $role {
         D {
             device pmirror_dummy$i pfet_01v8 $x 68.5 w 4 l 2 nf 1 guard 0 topc 0 botc 1
