@@ -116,7 +116,7 @@ drawn cell alone. The model row compares the Python model of section 5 with
 the macro's transistors, and the tail ratio is one of the model's block fits.
 Every figure comes from ``signoff run`` of its configuration
 (signoff/peaksense.toml, signoff/macro.toml and one for each leaf) at commit
-@RUN@.
+218b9a5.
 
 .. list-table::
    :header-rows: 1
@@ -139,27 +139,27 @@ Every figure comes from ``signoff run`` of its configuration
      - macro
    * - detect_error
      - -5 to 5 %
-     - -3.56 to 3.05 %
+     - -3.56 to 3.06 %
      - slow, 500 mV; ff_passives_high, 300 mV
      - macro
    * - hf_vs_lf
      - -2 to 2 %
-     - 0.04 %
+     - 0.05 %
      - tt
      - macro
    * - drift
      - at most 12 mV
-     - 9.20 mV
+     - 9.21 mV
      - fast
      - macro
    * - offset_sigma
      - at most 5 mV
-     - 2.94 mV
+     - 2.81 mV
      - tt, 30 samples
      - macro
    * - settle_rise
      - at most 250 ns
-     - 216.7 ns
+     - 216.6 ns
      - ff_passives_high
      - macro
    * - settle_fall
@@ -184,7 +184,7 @@ Every figure comes from ``signoff run`` of its configuration
      - macro
    * - model
      - -1.5 to 1.5 %
-     - 1.19 %
+     - 1.18 %
      - tt, 400 mV
      - model against the macro
    * - stretch_200mv
@@ -194,7 +194,7 @@ Every figure comes from ``signoff run`` of its configuration
      - macro
    * - stretch_5ghz
      - -3 to 3 %
-     - 0.26 %
+     - 0.27 %
      - tt
      - macro
    * - detect_dc_coupled
@@ -244,7 +244,7 @@ Every figure comes from ``signoff run`` of its configuration
      - extracted cell
    * - macro_error
      - -5 to 5 %
-     - -2.65 %
+     - -2.64 %
      - slow, 400 mV
      - macro alone
 
@@ -257,12 +257,14 @@ tone reads 11.8% high, and at ff_passives_high, where it reads 11.9% high.
 The loop bench breaks the loop at VO, which the macro's flat extraction
 cannot, so it builds the loop from the leaves' extractions and adds the
 macro's top-level wiring on VO, S1 and S2 as capacitors of 16, 5 and 6 fF
-(15.9, 4.5 and 5.5 fF extracted).
+(15.8, 4.5 and 5.5 fF extracted).
 
 Every drawn cell and the macro are signed off on their own with zero drc
 errors in Magic and in KLayout and an lvs match, and the macro's LEF abstract
 passes signoff's lef check. The cells occupy 2,580 um² (rectifier), 2,712 um²
-(OTA), 9,450 um² (bias) and 1,098 um² (followers), and the macro 24,254 um².
+(OTA), 9,450 um² (bias) and 1,098 um² (followers). The macro is 24,254 um² in
+its LEF abstract, and 24,265 um² by signoff's figure, which includes the
+implant's margin round its substrate taps.
 
 5. Model
 ========
@@ -311,7 +313,7 @@ The model bench (``python3 -m model.bench``) first runs the whole detector
 at 400 mV and 2.4 GHz under the function bench's conditions, then fits the
 model at the amplitude measured at the pin in that run, and prints
 agreement_pct, the model less the transistors in % of A (``signoff run``,
-commit @RUN@). The fits at tt are given below, at the pin amplitude of 401.3
+commit 218b9a5). The fits at tt are given below, at the pin amplitude of 401.3
 mV.
 
 ==========================  ===========
@@ -319,14 +321,14 @@ Fit or figure               tt
 ==========================  ===========
 n                           1.198
 n·UT·ln(rho)                92.9 mV
-rho                         20.06
+rho                         20.07
 k                           4.99 %
 Vos                         -196 uV
 dVf                         4.88 mV
 Tail ratio                  1.000
-Model, OUTP - OUTN          398.75 mV
-Transistors, OUTP - OUTN    393.99 mV
-agreement_pct               1.19 %
+Model, OUTP - OUTN          398.76 mV
+Transistors, OUTP - OUTN    394.04 mV
+agreement_pct               1.18 %
 Model's own error           -0.64 %
 ==========================  ===========
 
@@ -358,7 +360,7 @@ noise below is an estimate from ``.noise``. It is the small-signal output
 noise of OUTP - OUTN with the loop held at its DC-equivalent operating point,
 M1's gate at the level where its source sits as a 400 mV tone leaves it, at
 tt (the model bench of ``signoff run signoff/peaksense.toml``, commit
-@RUN@). The loop is built from the leaves' extractions, as in the loop
+218b9a5). The loop is built from the leaves' extractions, as in the loop
 bench, without the macro's top-level wiring, which adds no resistor.
 
 =================================  ==================
@@ -385,7 +387,7 @@ the integrated noise is 0.14% of A.
 =================
 
 The curves are made by ``make datasheet`` (doc/plots.py), which names the run
-behind each one. Figures 2 to 9 were made at commit @RUN@, on the macro.
+behind each one. Figures 2 to 9 were made at commit 218b9a5, on the macro.
 Figure 1 reads runs/model_sweep.csv, which ``make model-sweep`` made at commit
 6c244be, before the bias cell, the followers and the macro were drawn, and
 which has not been run again since. The curves are at tt unless they say

@@ -253,9 +253,9 @@ simulates the macro's extraction.
        redraws them. The script places the OTA and the S1/S2 channel from
        the rectifier's drawn width, so a fault that widens the rectifier
        still builds a clean macro.
-     - Faults check of signoff/peaksense.toml (signoff run, commit @RUN@):
-       under the replica-width patch function_tt reads @RWFAULT@ on the
-       macro, and under the doubled tail tail_ratio reads @TDFAULT@.
+     - Faults check of signoff/peaksense.toml (signoff run, commit 218b9a5):
+       under the replica-width patch function_tt reads -24.9% on the
+       macro, and under the doubled tail tail_ratio reads 2.00.
    * - R23
      - The model's block decks and its noise deck instantiated the wire-load
        parts that the macro removes, and the model benches listed only the
@@ -265,8 +265,8 @@ simulates the macro's extraction.
      - model/blocks.py and model/noise.py drop the wire-load parts. The
        feedthrough fit and the whole-detector run instantiate peaksense,
        and both model benches list it in ``cell`` beside the leaves.
-     - Rows model (1.19%) and tail_ratio (1.000) on the macro (signoff run,
-       commit @RUN@), and the doubled-tail fault.
+     - Rows model (1.18%) and tail_ratio (1.000) on the macro (signoff run,
+       commit 218b9a5), and the doubled-tail fault.
    * - R24
      - The bias cell's dummy resistors have both ends on vss. They stay in
        the simulated extraction, make exactly no noise, and would stop the
@@ -274,7 +274,7 @@ simulates the macro's extraction.
      - Model fails
      - The noise check skips a resistor whose two ends are on one net.
      - Row model, whose noise run counts the five connected poly resistors
-       beside the four dummies (signoff run, commit @RUN@). The tests
+       beside the four dummies (signoff run, commit 218b9a5). The tests
        test_shorted_dummy_resistor_is_skipped and
        test_silent_resistor_is_found in tests/test_model.py.
    * - R25
@@ -287,6 +287,6 @@ simulates the macro's extraction.
        input runs 14.8 um to M1's gates, away from S1, VO, VDC, OUTP and
        OUTN. The top-level wiring couples in to OUTP and OUTN by 0 fF, to
        VO by 0.03 fF and to VDC by 0.04 fF (macro extraction, signoff run
-       of signoff/macro.toml, commit d61653c).
-     - settle_rise at every corner on the macro: 216.7 ns at
-       ff_passives_high (signoff run, commit @RUN@).
+       of signoff/macro.toml, commit 218b9a5).
+     - settle_rise at every corner on the macro: 216.6 ns at
+       ff_passives_high (signoff run, commit 218b9a5).

@@ -51,7 +51,7 @@ signoff/peaksense.toml lists peaksense with its layout beside the four
 leaves, each with its own. signoff extracts the listed macro flat, drops the
 deck's own subcircuit of that name, and still gives a bench that instantiates
 a leaf that leaf's own extraction. In the generated run.sp of the detect bench
-(tt, 400 mV, commit @RUN@) the deck's include of spice/peaksense.spice is
+(tt, 400 mV, commit 218b9a5) the deck's include of spice/peaksense.spice is
 gone, and its cells.spice holds one subcircuit, the macro's flat extraction
 with 129 devices. The loop bench's cells.spice holds the four leaves'
 extractions instead, and so do the model's block fits.
@@ -80,7 +80,7 @@ low-pass.
 The table below gives every row of the specification and of the project's own
 configuration. Every figure comes from the macro's extraction (capacitance
 only): the four drawn leaves and the top-level wiring between them, flat. The
-figures come from `signoff run signoff/peaksense.toml` at commit @RUN@. The
+figures come from `signoff run signoff/peaksense.toml` at commit 218b9a5. The
 datasheet, doc/datasheet.rst, gives each row's worst figure, the model and the
 noise estimate. ff_passives_high is the project's own corner (ff, 1.98 V,
 85 C, resistors and capacitors high), where the hold node settles slowest.
@@ -88,20 +88,20 @@ noise estimate. ff_passives_high is the project's own corner (ff, 1.98 V,
 | Row               | Limit           | tt            | slow           | fast          | ff_passives_high | Status  |
 |-------------------|-----------------|---------------|----------------|---------------|------------------|---------|
 | function_tt       | -5 to 5 %       | -1.87         |                |               |                  | met     |
-| function          | -5 to 5 %       | -1.87         | -2.76          | -0.93         | -0.55            | met     |
-| detect_error      | -5 to 5 %       | -3.14 to 0.92 | -3.56 to -0.67 | -2.69 to 2.69 | -2.19 to 3.05    | met     |
-| hf_vs_lf          | -2 to 2 %       | 0.04          |                |               |                  | met     |
-| drift             | at most 12 mV   | 9.15          | 9.02           | 9.20          | 9.01             | met     |
-| offset_sigma      | at most 5 mV    | 2.94 (30 samples) |            |               |                  | met     |
+| function          | -5 to 5 %       | -1.87         | -2.76          | -0.92         | -0.55            | met     |
+| detect_error      | -5 to 5 %       | -3.13 to 0.92 | -3.56 to -0.67 | -2.68 to 2.69 | -2.18 to 3.06    | met     |
+| hf_vs_lf          | -2 to 2 %       | 0.05          |                |               |                  | met     |
+| drift             | at most 12 mV   | 9.14          | 9.02           | 9.21          | 8.98             | met     |
+| offset_sigma      | at most 5 mV    | 2.81 (30 samples) |            |               |                  | met     |
 | settle_rise       | at most 250 ns  | 168           | 186            | 167           | 217              | met     |
 | settle_fall       | at most 5000 ns | 352           | 372            | 332           | 403              | met     |
 | loop_pm           | at least 55 deg | 76.3          | 75.2           | 68.0          | 79.6             | met     |
 | supply_current    | at most 45 uA   | 32.6          |                |               |                  | met     |
-| startup           | at most 10 us   | 4.51          | 4.71           | 3.76          | 4.90             | met     |
-| model             | -1.5 to 1.5 %   | 1.19          |                |               |                  | met     |
-| stretch_200mv     | -10 to 10 %     | 7.89          | 4.43           | 11.77         | 11.88            | missed (stretch) |
-| stretch_5ghz      | -3 to 3 %       | 0.26          |                |               |                  | met (stretch) |
-| detect_dc_coupled | -5 to 5 %       | -3.22 to 0.84 | -3.63 to -0.68 | -2.83 to 2.45 | -2.22 to 3.09    | met (own row) |
+| startup           | at most 10 us   | 4.52          | 4.72           | 3.77          | 4.90             | met     |
+| model             | -1.5 to 1.5 %   | 1.18          |                |               |                  | met     |
+| stretch_200mv     | -10 to 10 %     | 7.90          | 4.43           | 11.79         | 11.88            | missed (stretch) |
+| stretch_5ghz      | -3 to 3 %       | 0.27          |                |               |                  | met (stretch) |
+| detect_dc_coupled | -5 to 5 %       | -3.22 to 0.85 | -3.63 to -0.68 | -2.83 to 2.46 | -2.22 to 3.11    | met (own row) |
 | ota_gain          | at least 54 dB  | 82.8          | 83.4           | 80.8          | 80.8             | met (own row) |
 | headroom          | at least 50 mV  | 83.8          | 75.7           | 92.3          | 92.3             | met (own row) |
 | tail_ratio        | 0.95 to 1.05    | 1.000         | 1.000          | 1.000         | 1.000            | met (own row) |
@@ -121,21 +121,21 @@ The table below compares each binding row's worst figure before the macro was
 drawn (commit 477f093: rectifier and OTA drawn, bias cell, followers and the
 wiring between cells estimated) with the macro's extraction.
 
-| Row               | Limit           | Before (477f093) | Macro (@RUN@) |
+| Row               | Limit           | Before (477f093) | Macro (218b9a5) |
 |-------------------|-----------------|------------------|---------------|
 | function_tt       | -5 to 5 %       | -1.74            | -1.87         |
 | function          | -5 to 5 %       | -2.67            | -2.76         |
-| detect_error      | -5 to 5 %       | -3.45 to 3.33    | -3.56 to 3.05 |
-| hf_vs_lf          | -2 to 2 %       | 0.14             | 0.04          |
-| drift             | at most 12 mV   | 9.40             | 9.20          |
-| offset_sigma      | at most 5 mV    | 2.49             | 2.94          |
-| settle_rise       | at most 250 ns  | 216.8            | 216.7         |
+| detect_error      | -5 to 5 %       | -3.45 to 3.33    | -3.56 to 3.06 |
+| hf_vs_lf          | -2 to 2 %       | 0.14             | 0.05          |
+| drift             | at most 12 mV   | 9.40             | 9.21          |
+| offset_sigma      | at most 5 mV    | 2.49             | 2.81          |
+| settle_rise       | at most 250 ns  | 216.8            | 216.6         |
 | settle_fall       | at most 5000 ns | 402.4            | 402.5         |
 | loop_pm           | at least 55 deg | 67.9             | 68.0          |
 | supply_current    | at most 45 uA   | 32.6             | 32.6          |
 | startup           | at most 10 us   | 4.71             | 4.90          |
-| model             | -1.5 to 1.5 %   | 1.17             | 1.19          |
-| detect_dc_coupled | -5 to 5 %       | -3.49 to 3.34    | -3.63 to 3.09 |
+| model             | -1.5 to 1.5 %   | 1.17             | 1.18          |
+| detect_dc_coupled | -5 to 5 %       | -3.49 to 3.34    | -3.63 to 3.11 |
 | ota_gain          | at least 54 dB  | 80.8             | 80.8          |
 | headroom          | at least 50 mV  | 74.9             | 75.7          |
 
@@ -144,7 +144,7 @@ detected value reads 0.1 to 0.2% of A lower at tt and 400 mV.
 The offset sigma is a 30-sample estimate, whose own 95% range is about -20%
 to +34% of the true sigma. The extracted bias cell and followers draw their
 mismatch finger by finger, so the 30 fixed seeds fall on other devices than
-before and the estimate moved from 2.49 to 2.94 mV.
+before and the estimate moved from 2.49 to 2.81 mV.
 
 detect, settle, loop, function, drift and startup were also run on the
 macro's extraction at seven more crossings of process, supply, temperature and
@@ -158,7 +158,7 @@ gain. The stretch row stretch_200mv misses at the three hot crossings at
 Every drawn cell and the macro have configurations of their own, each signed
 off at tt, slow and fast on its own extraction with drc, lvs and pex, and the
 macro with its LEF abstract too. The figures come from `signoff run` of each
-configuration at commit @RUN@.
+configuration at commit 218b9a5.
 
 | Configuration          | Own row          | Limit             | tt           | slow          | fast          |
 |------------------------|------------------|-------------------|--------------|---------------|---------------|
@@ -167,7 +167,7 @@ configuration at commit @RUN@.
 | signoff/bias.toml      | bias_vb          | 500 to 720 mV     | 602          | 671           | 543           |
 | signoff/bias.toml      | bias_tail        | 1.2 to 1.5 uA     | 1.35         | 1.33          | 1.37          |
 | signoff/followers.toml | gate_source_diff | -10 to 20 mV      | 4.87         | 5.27          | 4.78          |
-| signoff/macro.toml     | macro_error      | -5 to 5 %         | -1.83        | -2.65         | -0.93         |
+| signoff/macro.toml     | macro_error      | -5 to 5 %         | -1.82        | -2.64         | -0.92         |
 
 replica_cancel is the replica gate at balance less VB + A, with the input held
 at the DC level that gives M1 the mean current of a tone of amplitude A. It
@@ -233,9 +233,9 @@ The RF input enters on the left edge, with vss below it and a vss shield above
 it. It runs 14.8 um on metal2 to M1's gate strap, with a branch of 22 um up to
 R_in, and is kept away from
 S1, VO, VDC, OUTP and OUTN. The top-level wiring adds 3.3 fF on in, 4.5 fF on
-S1, 5.5 fF on S2 and 15.9 fF on VO, and couples in to VO by 0.03 fF and to VDC
+S1, 5.5 fF on S2 and 15.8 fF on VO, and couples in to VO by 0.03 fF and to VDC
 by 0.04 fF. It adds no coupling from in to S1, OUTP or OUTN (signoff run
-signoff/macro.toml at commit d61653c, net totals of the macro's extraction
+signoff/macro.toml at commit 218b9a5, net totals of the macro's extraction
 less the leaves' own). The nets s1, s2, vo, vb, vdc, nbias and pbias are
 labelled in the macro's top cell, so that they keep their names in its flat
 extraction. The OTA's inner nets take the instance's name there, as
@@ -243,7 +243,8 @@ xota_stage.
 
 The macro is 181.0 x 134.0 um (24,254 um²) in its LEF abstract,
 build/layout/peaksense.lef, which Magic writes with the inner geometry as
-obstructions. Its pins, all at the edge, are given in the table below.
+obstructions. signoff's area figure, 24,265 um², takes the GDS's bounding box
+with the implant's margin round the substrate taps. Its pins, all at the edge, are given in the table below.
 
 | Pin   | Layer  | Edge  | Position (um)                 |
 |-------|--------|-------|-------------------------------|

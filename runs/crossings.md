@@ -7,7 +7,7 @@ extraction: the four drawn leaves and the top-level wiring between them, flat.
 The loop bench builds the loop from the leaves' extractions with the macro's
 top-level wiring on VO, S1 and S2. The eighth crossing, ff_passives_high, is a
 corner of signoff/peaksense.toml and runs in CI. Its figures below come from
-`signoff run signoff/peaksense.toml --release` at commit @RUN@. The run took
+`signoff run signoff/peaksense.toml --release` at commit 218b9a5. The run took
 35 minutes with four benches at a time.
 
 The first table gives detect's error in % at 2.4 GHz for each amplitude. The
@@ -22,7 +22,7 @@ The first table gives detect's error in % at 2.4 GHz for each amplitude. The
 | fs_hot           | fs               | 1.62 | 85   |   3.40 |  -0.53 |  -2.34 |  14.56 |
 | fs_cold          | fs               | 1.62 | -40  |  -0.89 |  -2.90 |  -3.84 |   4.44 |
 | ss_passives_low  | ss, R and C low  | 1.62 | -40  |  -1.15 |  -3.16 |  -4.08 |   4.06 |
-@FFPH1@
+| ff_passives_high | ff, R and C high | 1.98 | 85   |   3.06 |  -0.46 |  -2.18 |  11.88 |
 
 The second table gives the 6 dB rise and fall at 100 MHz in ns, and the loop
 bench's least headroom margin in mV, phase margin in degrees and OTA gain in
@@ -37,7 +37,7 @@ dB, each the worst over 300, 400 and 500 mV.
 | fs_hot           |   226 |   402 |   83     | 74.9 | 66.8 |
 | fs_cold          |   176 |   342 |   82     | 77.0 | 79.2 |
 | ss_passives_low  |   137 |   302 |   76     | 69.9 | 83.4 |
-@FFPH2@
+| ff_passives_high |   217 |   403 |   92     | 79.6 | 80.8 |
 
 The third table gives the function bench's error at 400 mV in %, the worse of
 2.4 GHz and 100 MHz, the drift from -40 to 85 C in mV, and the start-up time in
@@ -52,7 +52,7 @@ us, the worse of the two rails of VO.
 | fs_hot           | -0.55    | 9.51  | 5.02    |
 | fs_cold          | -2.99    | 9.51  | 4.29    |
 | ss_passives_low  | -3.21    | 9.26  | 3.66    |
-@FFPH3@
+| ff_passives_high | -0.55    | 8.98  | 4.90    |
 
 Every crossing meets detect_error from 300 to 500 mV (worst -4.08% at
 ss_passives_low and 500 mV, +3.40% at fs_hot and 300 mV), function,
