@@ -3,11 +3,10 @@
 # ------------------------------------------------------------------------------
 
 CELLS    := bias rectifier ota followers
-LEAVES   := bias rectifier ota followers
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
+LEAF_GDS := $(CELLS:%=build/layout/%.gds)
 LAYOUTS  := $(LEAF_GDS) build/layout/peaksense.gds build/layout/peaksense.lef
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

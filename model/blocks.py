@@ -22,15 +22,24 @@ peaksense model, @TITLE@
 .include @ROOT@/spice/peaksense.spice
 """
 
-# Supply and reference as in the harness. The bias cell's input tap stays on
-# its own node, so R_in carries no DC and VB and VDC sit where a coupled tone
-# leaves them.
-BIAS = """\
+# supply and reference as in the harness
+SUPPLY = """\
 vsup   vdd 0 {vdd}
 iref   0 ibias 2u
 rref   ibias 0 100meg
 ven    en 0 {vdd}
+"""
+
+# The bias cell's input tap stays on its own node, so R_in carries no DC and
+# VB and VDC sit where a coupled tone leaves them.
+BIAS = SUPPLY + """\
 xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
+"""
+
+# pin driven at a DC gate level with a unit AC tone, through 50 ohm
+SOURCE = """\
+vin   source 0 dc @GATE@ ac 1
+rsrc  source in 50
 """
 
 
@@ -180,23 +189,15 @@ xrect  vdd 0 in vo s1 s2 nbias rectifier
 xota   vdd 0 s1 s2 vo pbias ota
 xfol   vdd 0 vo vdc outp outn nbias followers
 .include @ROOT@/benches/loads.sp
-vin   source 0 dc @GATE@ ac 1
-rsrc  source in 50
-"""
+""" + SOURCE
 
 # The feedthrough runs on the whole macro, because the pin's wiring to S1 lies
 # in its top level. R_in then carries DC, which moves VB but not M1, whose
 # source follows its gate at the tail current.
-MACRO = """\
-vsup   vdd 0 {vdd}
-iref   0 ibias 2u
-rref   ibias 0 100meg
-ven    en 0 {vdd}
+MACRO = SUPPLY + """\
 xdut   vdd 0 en ibias in outp outn peaksense
 .include @ROOT@/benches/loads.sp
-vin   source 0 dc @GATE@ ac 1
-rsrc  source in 50
-"""
+""" + SOURCE
 
 FEEDTHROUGH = MACRO + """\
 .control
