@@ -2,18 +2,8 @@
 * harness.sp  supply, reference, enable, detector and loads
 * ------------------------------------------------------------------------------
 
-* supply and reference
+* supply
 vsup  vdd_src 0 {vdd}
 rsup  vdd_src vdd 1
-iref  0 ibias 2u
-rref  ibias 0 100meg
 
-* enable through 1 k with a 1 ns edge
-ven   en_src 0 pwl(0 {vdd} 1 {vdd})
-ren   en_src en 1k
-
-* detector
-xdut  vdd 0 en ibias in outp outn peaksense
-
-* ADC sampling loads
-.include benches/loads.sp
+.include benches/detector.sp

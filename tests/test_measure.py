@@ -116,3 +116,18 @@ def test_dc_gain_of_an_inverting_amplifier_fails():
 def test_dc_gain_without_target_fails():
     with pytest.raises(FigureError):
         figure(run_case("dc_gain_missing.sp"), "gain_db")
+
+
+# supply ripple
+
+def test_ripple_of_a_40_db_rejection():
+    log = run_case("ripple_known.sp")
+    assert figure(log, "reference_ripple") == pytest.approx(0.02, rel=1e-3)
+    assert figure(log, "signal_ripple") == pytest.approx(0.2e-3, rel=0.01)
+    assert figure(log, "rejection_db") == pytest.approx(40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("deck", ["ripple_missing.sp", "ripple_no_reference.sp"])
+def test_ripple_without_a_vector_fails(deck):
+    with pytest.raises(FigureError):
+        figure(run_case(deck), "rejection_db")

@@ -1,0 +1,17 @@
+* ------------------------------------------------------------------------------
+* detector.sp  reference, enable, detector and loads
+* ------------------------------------------------------------------------------
+
+* reference
+iref  0 ibias 2u
+rref  ibias 0 100meg
+
+* enable through 1 k with a 1 ns edge
+ven   en_src 0 pwl(0 {vdd} 1 {vdd})
+ren   en_src en 1k
+
+* detector
+xdut  vdd 0 en ibias in outp outn peaksense
+
+* ADC sampling loads
+.include benches/loads.sp
