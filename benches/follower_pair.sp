@@ -17,7 +17,7 @@ vinp  vo 0 {vdc + 0.4}
 rinn  dc inn 1k
 rinp  vo inp 1k
 
-xdut  vdd 0 inp inn outp outn nbias followers
+xdut  vdd 0 inp inn outp outn nbias quiet followers
 
 * ADC sampling load on each output
 .include benches/loads.sp

@@ -19,8 +19,8 @@ ren   en_src en 1k
 * VB and the follower input sit where a coupled tone leaves them.
 xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
 xrect  vdd 0 in vx s1 s2 nbias rectifier
-xota   vdd 0 s1 s2 vo pbias ota
-xfol   vdd 0 vx vdc outp outn nbias followers
+xota   vdd 0 s1 s2 vo pbias quiet ota
+xfol   vdd 0 vx vdc outp outn nbias quiet followers
 
 * Top-level wiring of the macro on the loop's nodes, rounded up. The leaves
 * bring their own. The macro's extraction (signoff run signoff/macro.toml,
@@ -70,9 +70,11 @@ let margin_pair_mirror = v(xota.tail) - v(xota.mirror) - 0.1
 let margin_load = v(xota.stage) - 0.1
 let margin_follower_tails = min(v(outp), v(outn)) - 0.15
 let margin_drains = v(vdd) - v(vo) - 0.3
+let margin_followers = min(v(xfol.drainp) - v(outp), v(xfol.drainn) - v(outn)) - 0.1
+let margin_cascodes = v(vdd) - max(v(xfol.drainp), v(xfol.drainn)) - 0.1
 print vgs_m1 vgs_m2 vgs_vb vsg_pair vgs_second vgs_load vgs_follower
-print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror margin_load margin_follower_tails margin_drains
-compose values values ($&margin_tails) ($&margin_ota_tail) ($&margin_pair_stage) ($&margin_pair_mirror) ($&margin_load) ($&margin_follower_tails) ($&margin_drains)
+print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror margin_load margin_follower_tails margin_drains margin_followers margin_cascodes
+compose values values ($&margin_tails) ($&margin_ota_tail) ($&margin_pair_stage) ($&margin_pair_mirror) ($&margin_load) ($&margin_follower_tails) ($&margin_drains) ($&margin_followers) ($&margin_cascodes)
 .endc
 .include benches/measure/extremes.inc
 .control

@@ -15,7 +15,8 @@ ivb    0 vb 2u
 vinn   inn 0 0.4
 vinp   inp 0 0.4
 
-xdut   vdd 0 inp inn out pbias ota
+* the pair's well on vdd, where the filtered supply sits in DC
+xdut   vdd 0 inp inn out pbias vdd ota
 
 * Loads on out as in the loop. The replica's source sits on the inn level, as
 * S2 does, and the follower's source on a 2 uA sink. 15 fF stands for wiring.

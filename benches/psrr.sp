@@ -12,12 +12,12 @@ vfr   ripple_freq 0 {fripple}
 
 .include benches/detector.sp
 
-* Each follower's p-well to deep n-well junction, 20.2 x 12.0 um as drawn.
-* The extraction holds it as a fixed 120 aF/um2, about a third of the kit's
-* diode, which also falls with reverse bias, so OUTP's well, nearer vdd,
-* carries more of it than OUTN's.
-xjp   outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=242.4 perim=64.4
-xjn   outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=242.4 perim=64.4
+* Each follower sits in its own p-well and deep n-well, both tied to its
+* output, so the only well junction left is the deep n-well's to the
+* substrate. The extraction holds it as a fixed capacitance, so the kit's
+* diode is added at the drawn area and perimeter.
+xjp   0 outp sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
+xjn   0 outn sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
 
 * RF source: 400 mV at 100 MHz, 50 ohm behind the 2 pF coupling capacitor
 .param gain = 1.09
@@ -34,8 +34,8 @@ xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .control
 set num_threads=1
 save vdd outp outn ripple_freq
-altermod xjp:diodeint rs=0
-altermod xjn:diodeint rs=0
+altermod xjp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xjn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 tran 20p 3u 0 20p
 let signal = v(outp) - v(outn)
 let reference = v(vdd)

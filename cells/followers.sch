@@ -13,14 +13,15 @@ C {ipin.sym} -400 -190 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -160 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -130 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 -100 0 0 {name=p7 lab=nbias}
+C {opin.sym} -400 -70 0 0 {name=p8 lab=quiet}
 
 T {VO side} 0 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MFP L=2 W=80 nf=8 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=drainp}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=outp}
-T {isolated p-well, body on source; weak inversion at 2 uA} 60 -240 0 0 0.2 0.2 {}
+T {own p-well and deep n-well on the source; weak inversion at 2 uA} 60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MTP L=3 W=8 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l5 lab=outp}
 C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=nbias}
@@ -30,7 +31,7 @@ T {2 uA tail} 60 -50 0 0 0.2 0.2 {}
 
 T {input DC side} 500 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=MFN L=2 W=80 nf=8 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 -230 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 520 -230 0 0 {name=l9 lab=drainn}
 C {lab_pin.sym} 480 -200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 520 -170 0 0 {name=l11 lab=outn}
 C {lab_pin.sym} 520 -200 0 0 {name=l12 lab=outn}
@@ -40,3 +41,30 @@ C {lab_pin.sym} 520 -90 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 480 -60 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 520 -30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 520 -60 0 0 {name=l16 lab=vss}
+
+T {drain cascodes} 0 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -500 0 0 {name=MCP L=1 W=10 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} -20 -500 0 0 {name=l18 lab=quiet}
+C {lab_pin.sym} 20 -470 0 0 {name=l19 lab=drainp}
+C {lab_pin.sym} 20 -500 0 0 {name=l20 lab=vss}
+T {holds the follower's drain off vdd; lvt for drain room at slow} 60 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -500 0 0 {name=MCN L=1 W=10 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 -530 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 480 -500 0 0 {name=l22 lab=quiet}
+C {lab_pin.sym} 520 -470 0 0 {name=l23 lab=drainn}
+C {lab_pin.sym} 520 -500 0 0 {name=l24 lab=vss}
+T {same device as MCP} 560 -540 0 0 0.2 0.2 {}
+
+T {filtered supply: cascode gates and the OTA pair's well} 900 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -500 0 0 {name=RQUIET L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -530 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 900 -470 0 0 {name=l26 lab=quiet}
+C {lab_pin.sym} 880 -500 0 0 {name=l27 lab=vss}
+T {300 k; carries no DC current, so quiet sits at vdd} 940 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=CQUIET L=10 W=40 nf=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 880 -300 0 0 {name=l29 lab=quiet}
+C {lab_pin.sym} 920 -270 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 920 -300 0 0 {name=l31 lab=vss}
+T {3.2 pF gate capacitor: corner near 170 kHz} 940 -300 0 0 0.2 0.2 {}

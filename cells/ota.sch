@@ -12,6 +12,7 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -290 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -260 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 -230 0 0 {name=p6 lab=pbias}
+C {ipin.sym} -400 -200 0 0 {name=p7 lab=well}
 
 T {five-transistor core} 0 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -320 0 0 {name=MTAIL L=2 W=32 nf=8 model=pfet_01v8 spiceprefix=X}
@@ -24,13 +25,14 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MIN1 L=2.5 W=40 nf=4 model=p
 C {lab_pin.sym} 20 -210 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 20 -150 0 0 {name=l7 lab=mirror}
-C {lab_pin.sym} 20 -180 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 20 -180 0 0 {name=l8 lab=well}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -180 0 0 {name=MIN2 L=2.5 W=40 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -210 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -180 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 420 -150 0 0 {name=l11 lab=stage}
-C {lab_pin.sym} 420 -180 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} 420 -180 0 0 {name=l12 lab=well}
 T {lvt, weak inversion: tail headroom at slow; 100 um2 for offset} 60 -120 0 0 0.2 0.2 {}
+T {own n-well on the filtered supply, so vdd ripple leaves the threshold alone} 60 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MLOADD L=4 W=16 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 0 {name=l13 lab=mirror}
 C {lab_pin.sym} -20 -20 0 0 {name=l14 lab=mirror}

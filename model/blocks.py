@@ -147,7 +147,7 @@ print tail_rectifier_ua tail_replica_ua tail_ratio
 # the held output, read on a 20 uV grid.
 
 OTA = BIAS + """\
-xota  vdd 0 inp inn out pbias ota
+xota  vdd 0 inp inn out pbias vdd ota
 vinn  inn 0 @LEVEL@
 vinp  inp inn 0
 vout  out 0 @OUTPUT@
@@ -167,7 +167,7 @@ print ota_offset_uv
 # ------------------------------------------------------------------------------
 
 FOLLOWERS = BIAS + """\
-xfol  vdd 0 gate vdc outp outn nbias followers
+xfol  vdd 0 gate vdc outp outn nbias quiet followers
 vgate gate vdc @AMPLITUDE@
 .include @ROOT@/benches/loads.sp
 
@@ -186,8 +186,8 @@ print follower_difference_mv
 
 LOOP = BIAS + """\
 xrect  vdd 0 in vo s1 s2 nbias rectifier
-xota   vdd 0 s1 s2 vo pbias ota
-xfol   vdd 0 vo vdc outp outn nbias followers
+xota   vdd 0 s1 s2 vo pbias quiet ota
+xfol   vdd 0 vo vdc outp outn nbias quiet followers
 .include @ROOT@/benches/loads.sp
 """ + SOURCE
 

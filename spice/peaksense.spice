@@ -10,6 +10,6 @@
 .subckt peaksense vdd vss en ibias in outp outn
 xbias  vdd vss en ibias in vb vdc nbias pbias bias
 xrect  vdd vss in vo s1 s2 nbias rectifier
-xota   vdd vss s1 s2 vo pbias ota
-xfol   vdd vss vo vdc outp outn nbias followers
+xota   vdd vss s1 s2 vo pbias quiet ota
+xfol   vdd vss vo vdc outp outn nbias quiet followers
 .ends
