@@ -57,14 +57,30 @@ C {lab_pin.sym} 520 -500 0 0 {name=l24 lab=vss}
 T {same device as MCP} 560 -540 0 0 0.2 0.2 {}
 
 T {filtered supply: cascode gates and the OTA pair's well} 900 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -500 0 0 {name=RQUIET L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -500 0 0 {name=RQUIET1 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -530 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 900 -470 0 0 {name=l26 lab=quiet}
+C {lab_pin.sym} 900 -470 0 0 {name=l26 lab=filter1}
 C {lab_pin.sym} 880 -500 0 0 {name=l27 lab=vss}
-T {300 k; carries no DC current, so quiet sits at vdd} 940 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=CQUIET L=10 W=40 nf=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -330 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 880 -300 0 0 {name=l29 lab=quiet}
-C {lab_pin.sym} 920 -270 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 920 -300 0 0 {name=l31 lab=vss}
-T {3.2 pF gate capacitor: corner near 170 kHz} 940 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1020 -500 0 0 {name=RQUIET2 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 -530 0 0 {name=l28 lab=filter1}
+C {lab_pin.sym} 1020 -470 0 0 {name=l29 lab=filter2}
+C {lab_pin.sym} 1000 -500 0 0 {name=l30 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 -500 0 0 {name=RQUIET3 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 -530 0 0 {name=l31 lab=filter2}
+C {lab_pin.sym} 1140 -470 0 0 {name=l32 lab=filter3}
+C {lab_pin.sym} 1120 -500 0 0 {name=l33 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 -500 0 0 {name=RQUIET4 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 -530 0 0 {name=l34 lab=filter3}
+C {lab_pin.sym} 1260 -470 0 0 {name=l35 lab=filter4}
+C {lab_pin.sym} 1240 -500 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 -500 0 0 {name=RQUIET5 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1380 -530 0 0 {name=l37 lab=filter4}
+C {lab_pin.sym} 1380 -470 0 0 {name=l38 lab=quiet}
+C {lab_pin.sym} 1360 -500 0 0 {name=l39 lab=vss}
+T {five 41 k segments in series, 205 k; no DC current, so quiet sits at vdd} 900 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=CQUIET L=10 W=60 nf=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 880 -300 0 0 {name=l41 lab=quiet}
+C {lab_pin.sym} 920 -270 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 920 -300 0 0 {name=l43 lab=vss}
+T {4.7 pF gate capacitor: corner near 160 kHz} 940 -300 0 0 0.2 0.2 {}
