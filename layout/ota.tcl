@@ -65,11 +65,17 @@ proc tap {diffusion contact x1 y1 x2 y2} {
 # rails and well
 # ------------------------------------------------------------------------------
 
-rect nwell 0 12.0 50.0 32.3
+# The input pair has a well of its own on the filtered supply, so that vdd
+# ripple cannot move its threshold, with its tap row under the vdd rail. The
+# tail and load well stays on vdd.
+
+rect nwell 0 12.0 50.0 18.2
+rect nwell 4.2 19.5 43.8 32.0
 tap psubdiff psubdiffcont 0.3 0.0 49.7 0.8
 tap nsubdiff nsubdiffcont 0.3 12.5 49.7 13.3
-tap nsubdiff nsubdiffcont 0.3 31.2 49.7 32.0
-rect metal1 0.3 12.5 1.0 32.0
+tap nsubdiff nsubdiffcont 4.4 31.0 43.6 31.8
+rect metal1 0.3 32.4 49.7 33.2
+rect metal1 0.3 12.5 1.0 33.2
 
 # ------------------------------------------------------------------------------
 # input pair: dummy A B B A A B B A dummy, A = MIN1, B = MIN2
@@ -112,16 +118,16 @@ foreach y [list $tail_track $stage_track $mirror_track] {
 # ------------------------------------------------------------------------------
 # tail MTAIL and second-stage load MOUTL
 # ------------------------------------------------------------------------------
-# Diffusion from 14.3 to 18.3 um.
+# Diffusion from 13.7 to 17.7 um, 1.3 um of well spacing below the pair.
 
-device mtail pfet_01v8 10.5 16.3 w 4 l 2 nf 8 guard 0 topc 1 botc 0
-device moutl pfet_01v8 35.0 16.3 w 4 l 2 nf 12 guard 0 topc 1 botc 0
-fingers 10.5 8 2 13.2 14.4 16.4
-fingers 35.0 12 2 13.2 14.4 16.4
+device mtail pfet_01v8 10.5 15.7 w 4 l 2 nf 8 guard 0 topc 1 botc 0
+device moutl pfet_01v8 35.0 15.7 w 4 l 2 nf 12 guard 0 topc 1 botc 0
+fingers 10.5 8 2 13.2 13.8 15.8
+fingers 35.0 12 2 13.2 13.8 15.8
 
-rect metal1 [expr {[column 10.5 8 2 0.5] - 0.98}] 18.505 [expr {[column 35.0 12 2 11.5] + 0.98}] 18.9
-rect metal2 1.1 16.0 19.9 16.8
-rect metal2 21.0 16.0 49.0 16.8
+rect metal1 [expr {[column 10.5 8 2 0.5] - 0.98}] 17.905 [expr {[column 35.0 12 2 11.5] + 0.98}] 18.3
+rect metal2 1.1 15.4 19.9 16.2
+rect metal2 21.0 15.4 49.0 16.2
 
 # ------------------------------------------------------------------------------
 # mirror load (dummy A B B A dummy, A = MLOADD, B = MLOAD) and second stage MOUT
@@ -182,7 +188,7 @@ rect metal4 54.2 31.0 60.0 33.9
 # metal3 risers: tail, mirror, stage, out
 # ------------------------------------------------------------------------------
 
-foreach {x y1 y2} {15.3 16.4 21.4  18.0 5.4 28.6  23.8 8.3 25.0  47.0 5.4 16.4} {
+foreach {x y1 y2} {15.3 15.8 21.4  18.0 5.4 28.6  23.8 8.3 25.0  47.0 5.4 15.8} {
     rect metal3 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
     via via2 $x $y1 0.4
     via via2 $x $y2 0.4
@@ -190,17 +196,27 @@ foreach {x y1 y2} {15.3 16.4 21.4  18.0 5.4 28.6  23.8 8.3 25.0  47.0 5.4 16.4} 
 rect metal3 46.7 10.5 60.0 11.5
 
 # ------------------------------------------------------------------------------
+# pair well riser to the top edge
+# ------------------------------------------------------------------------------
+
+via via1 42.8 31.4
+rect metal2 42.5 31.1 43.1 31.7
+via via2 42.8 31.4 0.4
+rect metal3 42.5 31.1 43.1 33.5
+
+# ------------------------------------------------------------------------------
 # ports and probed nets
 # ------------------------------------------------------------------------------
 
 foreach {name layer x1 y1 x2 y2 port} {
-    vdd    metal1  2.0  31.4   3.0  31.8   1
+    vdd    metal1  2.0  32.6   3.0  33.0   1
     vss    metal1  2.0   0.2   3.0   0.6   1
     inp    metal1 20.0  19.45 21.0  19.75  1
     inn    metal1 20.0  30.25 21.0  30.55  1
     out    metal3 46.7  12.0  47.3  13.0   1
-    pbias  metal1 20.0  18.55 21.0  18.85  1
-    tail   metal2  5.0  16.1   6.0  16.7   0
+    pbias  metal1 20.0  17.95 21.0  18.25  1
+    well   metal3 42.5  32.9  43.1  33.5   1
+    tail   metal2  5.0  15.5   6.0  16.1   0
     mirror metal2  5.0   5.1   6.0   5.7   0
     stage  metal2  5.0   8.1   6.0   8.5   0
     zero   metal4 55.0  33.0  56.0  33.5   0

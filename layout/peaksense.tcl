@@ -153,7 +153,7 @@ wire m2 $x_rectifier $y_strap $x_rectifier [expr {$track(vo) + 0.3}]
 via2 $x_rectifier [expr {$track(vo) + 0.3}]
 via3 $x_rectifier [expr {$track(vo) + 0.3}]
 
-lassign [at ota 47.0 16.4] x_ota y_riser
+lassign [at ota 47.0 15.8] x_ota y_riser
 wire m3 $x_ota $y_riser $x_ota [expr {$track(vo) + 0.3}]
 via3 $x_ota [expr {$track(vo) + 0.3}]
 
@@ -172,7 +172,7 @@ set x_bias [drop bias $bias_pad(nbias) nbias]
 set x_follower [drop followers $followers_pad(nbias) nbias]
 wire m4 [expr {min($x_bias, $x_tails)}] [expr {$track(nbias) + 0.3}] $x_follower [expr {$track(nbias) + 0.3}]
 
-lassign [at ota 30.0 18.7] x_ota y_strap
+lassign [at ota 30.0 18.1] x_ota y_strap
 via1 $x_ota $y_strap
 via2 $x_ota $y_strap
 wire m3 $x_ota $y_strap $x_ota [expr {$track(pbias) + 0.3}]
@@ -235,7 +235,7 @@ foreach x [list $x0 [expr {$x0 + $width(followers) - 3.0}]] {
     rect m1 $x [expr {$y0 - 1.0}] [expr {$x + 3.0}] $top
 }
 set x_edge [expr {$right - 1.0}]
-lassign [at ota 48.5 31.6] x_tap y_tap
+lassign [at ota 48.5 32.8] x_tap y_tap
 wire m2 $x_edge $y_tap $x_edge [expr {$top - 1.0}]
 via1 $x_edge [expr {$top - 1.0}]
 wire m2 $x_tap $y_tap $x_edge $y_tap
