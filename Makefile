@@ -10,7 +10,7 @@ LEAF_GDS := $(CELLS:%=build/layout/%.gds)
 LAYOUTS  := $(LEAF_GDS) build/layout/peaksense.gds build/layout/peaksense.lef
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlist layout sim crossings model-sweep datasheet check tests clean
+.PHONY: all packages netlist layout sim crossings mismatch model-sweep datasheet check tests clean
 
 all: netlist layout
 
@@ -72,6 +72,17 @@ sim: netlist layout
 
 crossings: netlist layout
 	sh runs/crossings.sh
+
+# ------------------------------------------------------------------------------
+# offset mismatch, 200 fixed-seed samples at tt, outside CI
+# ------------------------------------------------------------------------------
+# The run writes runs/mismatch.md. Its status is ignored, so that a missed row
+# is still recorded, and the record fails unless all 200 samples printed.
+
+mismatch: packages netlist layout
+	-signoff sim signoff/peaksense.toml offset --corner tt --samples 200 > build/mismatch.log 2>&1
+	grep "^row offset_sigma" build/mismatch.log
+	python3 -m model.mismatch --record
 
 # ------------------------------------------------------------------------------
 # model sweep and datasheet curves, outside CI
