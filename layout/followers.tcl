@@ -200,22 +200,23 @@ pocket  1
 # ------------------------------------------------------------------------------
 # cascodes
 # ------------------------------------------------------------------------------
-# 10/1 in two fingers, gate contacts below on the quiet bar. The outer
-# stripes are drains and rise to the vdd rail, and the middle stripe, the
-# source, drops on metal2 across the quiet bar to the drain strap.
+# Native 4/0.8, gate contact below and bridged to the quiet bar. The outer
+# stripe, the drain, rises to the vdd rail, and the inner one, the source,
+# drops on metal2 across the quiet bar to the drain strap.
 
 proc cascode {name side} {
-    global centre follower_dx cascode_dx cascode_y drain_y height rail
+    global centre follower_dx cascode_dx cascode_y drain_y height rail quiet_y
     set x [expr {$centre + $side * ($follower_dx + $cascode_dx)}]
 
-    device $name nfet_01v8_lvt $x $cascode_y w 5 l 1 nf 2 guard 0 topc 0 botc 1
-    foreach stripe [list [expr {$x - 1.29}] [expr {$x + 1.29}]] {
-        rect m1 [expr {$stripe - 0.115}] [expr {$cascode_y + 2.0}] \
-            [expr {$stripe + 0.115}] [expr {$height - $rail}]
-    }
-    via1 $x $cascode_y
-    rect m2 [expr {$x - 0.15}] $drain_y [expr {$x + 0.15}] $cascode_y
-    via1 $x $drain_y
+    device $name nfet_03v3_nvt $x $cascode_y w 4 l 0.8 nf 1 guard 0 topc 0 botc 1
+    set source [expr {$x - $side * 0.545}]
+    set drain [expr {$x + $side * 0.545}]
+    rect m1 [expr {$drain - 0.115}] [expr {$cascode_y + 2.0}] \
+        [expr {$drain + 0.115}] [expr {$height - $rail}]
+    rect m1 [expr {$x - 0.38}] [expr {[lindex $quiet_y 1] - 0.1}] [expr {$x + 0.38}] [expr {$cascode_y - 2.1}]
+    via1 $source $cascode_y
+    rect m2 [expr {$source - 0.15}] $drain_y [expr {$source + 0.15}] $cascode_y
+    via1 $source $drain_y
 }
 
 cascode mcp -1

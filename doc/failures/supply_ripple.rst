@@ -49,10 +49,23 @@ The bias cell's own rejection is sound. pbias follows vdd to 19.8 of 20 mV,
 so the PMOS tails hold their current, and with only the bias cell quiet the
 rejection falls to 19.6 dB.
 
-**Fix.** (i) The OTA's input pair gets its own n-well, tied to the tail, so
-vdd no longer reaches the pair's threshold. (ii) Each follower's drain is
-held by a cascode whose gate sits on vdd through a low-pass filter, so VDC
-sees a quiet drain. (iii) Each follower's deep n-well is tied to its own
-output, so its junction carries no supply ripple. On the schematic at tt
-these three give 61.7 dB at 5 MHz and 58.3 dB at 1 MHz in the same split
-runs, and (i) alone gives 29.8 and 41.3 dB.
+**Fix.** A filtered supply, quiet, is made in the followers cell from vdd
+through 205 kohm of high-po resistor into a 4.7 pF gate capacitor, with its
+corner near 160 kHz. It carries no DC current, so it sits at vdd.
+
+- The OTA's input pair gets an n-well of its own on quiet, so the pair keeps
+  its operating point while vdd ripple no longer reaches its threshold. Tying
+  the well to the tail instead removes the ripple as well, but the lvt pair
+  then loses its body effect, the tail falls by 200 mV and the pair's margin
+  to the stage node drops to 23 mV at fast (loop bench, schematic).
+- Each follower's drain is held by a native cascode whose gate is on quiet,
+  so VDC sees a quiet drain. An lvt cascode left the follower 0.24 V of drain
+  at slow and 500 mV, where its drain-induced barrier lowering changes with
+  the signal and moved the detection error by -0.22 % of A. The native device
+  leaves 0.64 V and moves it by -0.08 %.
+- Each follower sits in a deep n-well pocket of its own, tied to its output,
+  so no well junction of an output reaches vdd.
+
+On the schematic the three together read 45.8 dB at fast, 48.9 dB at
+ff_passives_high and 50.8 dB at tt at 5 MHz (psrr bench, signoff sim
+--schematic at commit 231aa9a).
