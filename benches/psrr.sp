@@ -16,8 +16,8 @@ vfr   ripple_freq 0 {fripple}
 * output, so the only well junction left is the deep n-well's to the
 * substrate. The extraction holds it as a fixed capacitance, so the kit's
 * diode is added at the drawn area and perimeter.
-xjp   0 outp sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
-xjn   0 outn sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
+xjp   0 outp sky130_fd_pr__model__parasitic__diode_ps2dn area=332.9 perim=74.8
+xjn   0 outn sky130_fd_pr__model__parasitic__diode_ps2dn area=332.9 perim=74.8
 
 * RF source: 400 mV at 100 MHz, 50 ohm behind the 2 pF coupling capacitor
 .param gain = 1.09

@@ -35,13 +35,13 @@ array set origin [list \
     followers {132.0 57.0}]
 
 # channel tracks on metal4, bottom edge, 0.6 um wide
-array set track {vo 46.5  nbias 48.5  pbias 50.5  vdc 52.5}
+array set track {vo 46.5  nbias 48.5  pbias 50.5  vdc 52.5  quiet 54.5}
 
 # leaf pads on the top row's bottom and top edges, left edge x in leaf um
 array set bias_pad      {in 3.0  vb 6.115  vdc 9.2  nbias 30.5  pbias 42.8  en 12.9  ibias 19.0}
-array set followers_pad {inp 5.575  nbias 22.0  inn 38.425  outp 11.3  outn 32.7}
-array set height {bias 75.0  followers 24.4}
-array set width  {bias 126.0  followers 45.0  ota 80.0}
+array set followers_pad {quiet 0.0  inp 6.875  nbias 27.15  inn 47.425  outp 4.5  outn 49.8}
+array set height {bias 75.0  followers 71.6}
+array set width  {bias 126.0  followers 55.3  ota 80.0}
 
 set rail      2.0
 set top       [expr {[lindex $origin(bias) 1] + $height(bias) + 2.0}]
@@ -190,6 +190,16 @@ foreach net {vo nbias pbias vdc} {
     label $net c m4
 }
 
+# quiet: the followers' filtered supply down to the OTA pair's well, on its
+# own track next to the top row
+lassign [at ota 42.8 33.5] x_ota y_riser
+wire m3 $x_ota [expr {$y_riser - 0.3}] $x_ota [expr {$track(quiet) + 0.3}]
+via3 $x_ota [expr {$track(quiet) + 0.3}]
+set x_follower [drop followers $followers_pad(quiet) quiet]
+wire m4 $x_ota [expr {$track(quiet) + 0.3}] $x_follower [expr {$track(quiet) + 0.3}]
+box [expr {$x_ota + 1.0}]um [expr {$track(quiet)}]um [expr {$x_ota + 2.0}]um [expr {$track(quiet) + 0.6}]um
+label quiet c m4
+
 # VB has no wire outside the bias cell; a pad of the top cell keeps its name
 lassign [at bias [expr {$bias_pad(vb) + 0.5}] 0.5] x y
 square m2 $x $y 0.5
@@ -234,11 +244,15 @@ lassign [at followers 0 $height(followers)] x0 y0
 foreach x [list $x0 [expr {$x0 + $width(followers) - 3.0}]] {
     rect m1 $x [expr {$y0 - 1.0}] [expr {$x + 3.0}] $top
 }
+# The OTA's rail is reached from above, because its Miller zero stack sits
+# on metal2 beside the rail's right end.
 set x_edge [expr {$right - 1.0}]
 lassign [at ota 48.5 32.8] x_tap y_tap
-wire m2 $x_edge $y_tap $x_edge [expr {$top - 1.0}]
+set y_jog [expr {$y_tap + 1.7}]
+wire m2 $x_edge $y_jog $x_edge [expr {$top - 1.0}]
 via1 $x_edge [expr {$top - 1.0}]
-wire m2 $x_tap $y_tap $x_edge $y_tap
+wire m2 $x_tap $y_tap $x_tap $y_jog
+wire m2 $x_tap $y_jog $x_edge $y_jog
 via1 $x_tap $y_tap
 lassign [at rectifier 37.0 30.65] x_strap y_strap
 set x_tap [lindex [at ota 0.65 0] 0]
