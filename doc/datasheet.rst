@@ -116,7 +116,7 @@ drawn cell alone. The model row compares the Python model of section 5 with
 the macro's transistors, and the tail ratio is one of the model's block fits.
 Every figure comes from ``signoff run`` of its configuration
 (signoff/peaksense.toml, signoff/macro.toml and one for each leaf) at commit
-218b9a5.
+f59426e.
 
 .. list-table::
    :header-rows: 1
@@ -129,47 +129,47 @@ Every figure comes from ``signoff run`` of its configuration
      - Source
    * - function_tt
      - -5 to 5 %
-     - -1.87 %
+     - -1.94 %
      - tt, 100 MHz
      - macro
    * - function
      - -5 to 5 %
-     - -2.76 %
+     - -2.86 %
      - slow, 100 MHz
      - macro
    * - detect_error
      - -5 to 5 %
-     - -3.56 to 3.06 %
+     - -3.65 to 3.04 %
      - slow, 500 mV; ff_passives_high, 300 mV
      - macro
    * - hf_vs_lf
      - -2 to 2 %
-     - 0.05 %
+     - 0.09 %
      - tt
      - macro
    * - drift
      - at most 12 mV
-     - 9.21 mV
+     - 9.40 mV
      - fast
      - macro
    * - offset_sigma
      - at most 5 mV
-     - 2.81 mV
+     - 3.36 mV
      - tt, 30 samples
      - macro
    * - settle_rise
      - at most 250 ns
-     - 216.6 ns
+     - 216.7 ns
      - ff_passives_high
      - macro
    * - settle_fall
      - at most 5000 ns
-     - 402.5 ns
+     - 402.3 ns
      - ff_passives_high
      - macro
    * - loop_pm
      - at least 55 deg
-     - 68.0 deg
+     - 67.7 deg
      - fast, 500 mV
      - leaves' extractions and the macro's wiring
    * - supply_current
@@ -179,27 +179,27 @@ Every figure comes from ``signoff run`` of its configuration
      - macro
    * - startup
      - at most 10 us
-     - 4.90 us
+     - 4.91 us
      - ff_passives_high
      - macro
    * - model
      - -1.5 to 1.5 %
-     - 1.18 %
+     - 1.13 %
      - tt, 400 mV
      - model against the macro
    * - stretch_200mv
      - -10 to 10 %
-     - 11.88 %, missed
+     - 11.84 %, missed
      - ff_passives_high
      - macro
    * - stretch_5ghz
      - -3 to 3 %
-     - 0.27 %
+     - 0.38 %
      - tt
      - macro
    * - detect_dc_coupled
      - -5 to 5 %
-     - -3.63 %
+     - -3.69 %
      - slow, 500 mV, VB - 50 mV
      - macro
    * - ota_gain
@@ -209,9 +209,14 @@ Every figure comes from ``signoff run`` of its configuration
      - leaves' extractions and the macro's wiring
    * - headroom
      - at least 50 mV
-     - 75.6 mV
+     - 73.0 mV
      - slow, 300 mV
      - leaves' extractions and the macro's wiring
+   * - supply_rejection
+     - at least 40 dB
+     - 49.3 dB
+     - fast, 5 MHz
+     - macro
    * - tail_ratio
      - 0.95 to 1.05
      - 0.99997
@@ -253,7 +258,9 @@ function rows take the worse of 2.4 GHz and 100 MHz. Detection error is
 relative to the amplitude measured at the pin, the pin's positive peak above
 its own mean. stretch_200mv and stretch_5ghz are stretch rows, which are
 printed and gate nothing. stretch_200mv misses at fast, where the 200 mV
-tone reads 11.8% high, and at ff_passives_high, where it reads 11.9% high.
+tone reads 11.8% high, and at ff_passives_high, where it reads 11.8% high.
+supply_rejection is 20 mV of ripple on vdd at 1 and 5 MHz over its
+component in OUTP - OUTN, with a 400 mV tone at 100 MHz on the input.
 The loop bench breaks the loop at VO, which the macro's flat extraction
 cannot, so it builds the loop from the leaves' extractions and adds the
 macro's top-level wiring on VO, S1 and S2 as capacitors of 16, 5 and 6 fF
@@ -262,9 +269,9 @@ macro's top-level wiring on VO, S1 and S2 as capacitors of 16, 5 and 6 fF
 Every drawn cell and the macro are signed off on their own with zero drc
 errors in Magic and in KLayout and an lvs match, and the macro's LEF abstract
 passes signoff's lef check. The cells occupy 2,580 um² (rectifier), 2,712 um²
-(OTA), 9,450 um² (bias) and 1,098 um² (followers). The macro is 24,254 um² in
-its LEF abstract, and 24,265 um² by signoff's figure, which includes the
-implant's margin round its substrate taps.
+(OTA), 9,450 um² (bias) and 3,959 um² (followers). The macro is 191.3 x
+134.0 um (25,634 um²) in its LEF abstract, and 25,646 um² by signoff's
+figure, which includes the implant's margin round its substrate taps.
 
 5. Model
 ========

@@ -26,7 +26,7 @@ cells found R20. R21 is a finding of the plan review that only the model
 could cover. Figures of R14 to R21 name their runs. From R14 on, the
 rectifier and OTA are simulated as extracted layouts. A review of the work
 planned for the whole macro found R22 to R25, and from R22 on every row
-simulates the macro's extraction.
+simulates the macro's extraction. R26 came with the supply-rejection work.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +290,20 @@ simulates the macro's extraction.
        of signoff/macro.toml, commit 218b9a5).
      - settle_rise at every corner on the macro: 216.6 ns at
        ff_passives_high (signoff run, commit 218b9a5).
+   * - R26
+     - The extraction holds the followers' p-well to deep n-well junction as
+       a fixed capacitance, about a third of the kit's diode, with no bias
+       dependence, while the wells then sat on vdd. OUTP's junction sits
+       0.4 V nearer vdd than OUTN's, so the two differ by several fF, and
+       7 fF into the output's 13 kohm puts about 0.055 mV of 5 MHz ripple
+       on OUTP - OUTN that the extraction cannot see.
+     - Supply rejection judged blind
+     - The psrr bench added the kit's pw2dn diode from each output to vdd
+       at the drawn area. With it the drawn macro read 19.4 to 21.4 dB at
+       5 MHz, and the junctions were one of the paths found (failure note
+       Supply ripple at the output). Each follower now sits in a deep
+       n-well pocket of its own, tied to its output, so the p-well junction
+       carries no signal, and the bench adds the kit's ps2dn diode from
+       each output to vss at the drawn pocket (332.9 um², 74.8 um).
+     - Row supply_rejection on the macro: 49.3 dB or more at 1 and 5 MHz
+       at every corner (signoff run, commit f59426e).

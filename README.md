@@ -3,7 +3,8 @@
 peaksense is the amplitude detector in the gain-control loop of a 2.4 GHz
 receiver on SKY130. It reports the peak A of a 300 to 500 mV tone as the
 differential voltage OUTP - OUTN, from one 1.62 to 1.98 V supply, over -40 to
-85 C, on 33 uA at typical.
+85 C, on 33 uA at typical. Ripple on the supply reaches the output at least
+49 dB down at 1 and 5 MHz.
 
 A subthreshold nfet_01v8 (M1, 20 fingers) rectifies the tone onto a 1.25 pF
 hold capacitor. A replica M2 of two fingers with an equal tail is driven by an
@@ -13,7 +14,10 @@ n·UT·ln(sqrt(2·pi·A/(n·UT))) term of the Bessel law near 400 mV, with a few
 mV to spare for the loss to M1's overlap capacitance. Threshold, body
 effect and the hold level cancel between M1 and M2. Two matched followers
 buffer VO and the input's DC level into the ADC's sampling capacitors, so
-their drops cancel too. The technique follows *A Low-Power High-Frequency CMOS
+their drops cancel too. A filtered copy of vdd, quiet, holds the OTA input
+pair's n-well and the gates of two native cascodes on the followers' drains,
+and each follower sits in a deep n-well pocket tied to its own output, so
+supply ripple reaches neither the hold nodes nor VDC. The technique follows *A Low-Power High-Frequency CMOS
 Peak Detector* (Li, Gao and Qin, Chinese Journal of Semiconductors, 2006),
 section 2, Detection principle.
 
@@ -37,6 +41,10 @@ section 2, Detection principle.
 
                        VO  --- follower (nfet_01v8_lvt, body on source) --- outp
                        VDC --- follower (same)                          --- outn
+
+       vdd ---/\/\--- quiet (4.7 pF)  --- OTA input pair's n-well
+              205 k                   --- gates of the native cascodes on
+                                          both followers' drains
 ```
 
 The leaf cells are xschem schematics in cells/, and every one is also drawn
@@ -80,71 +88,102 @@ low-pass.
 The table below gives every row of the specification and of the project's own
 configuration. Every figure comes from the macro's extraction (capacitance
 only): the four drawn leaves and the top-level wiring between them, flat. The
-figures come from `signoff run signoff/peaksense.toml` at commit 218b9a5. The
+figures come from `signoff run signoff/peaksense.toml` at commit f59426e. The
 datasheet, doc/datasheet.rst, gives each row's worst figure, the model and the
 noise estimate. ff_passives_high is the project's own corner (ff, 1.98 V,
 85 C, resistors and capacitors high), where the hold node settles slowest.
 
 | Row               | Limit           | tt            | slow           | fast          | ff_passives_high | Status  |
 |-------------------|-----------------|---------------|----------------|---------------|------------------|---------|
-| function_tt       | -5 to 5 %       | -1.87         |                |               |                  | met     |
-| function          | -5 to 5 %       | -1.87         | -2.76          | -0.92         | -0.55            | met     |
-| detect_error      | -5 to 5 %       | -3.13 to 0.92 | -3.56 to -0.67 | -2.68 to 2.69 | -2.18 to 3.06    | met     |
-| hf_vs_lf          | -2 to 2 %       | 0.05          |                |               |                  | met     |
-| drift             | at most 12 mV   | 9.14          | 9.02           | 9.21          | 8.98             | met     |
-| offset_sigma      | at most 5 mV    | 2.81 (30 samples) |            |               |                  | met     |
-| settle_rise       | at most 250 ns  | 168           | 186            | 167           | 217              | met     |
-| settle_fall       | at most 5000 ns | 352           | 372            | 332           | 403              | met     |
-| loop_pm           | at least 55 deg | 76.3          | 75.2           | 68.0          | 79.6             | met     |
+| function_tt       | -5 to 5 %       | -1.94         |                |               |                  | met     |
+| function          | -5 to 5 %       | -1.94         | -2.86          | -0.97         | -0.59            | met     |
+| detect_error      | -5 to 5 %       | -3.17 to 0.89 | -3.65 to -0.74 | -2.69 to 2.69 | -2.20 to 3.04    | met     |
+| hf_vs_lf          | -2 to 2 %       | 0.09          |                |               |                  | met     |
+| drift             | at most 12 mV   | 9.33          | 9.24           | 9.40          | 9.17             | met     |
+| offset_sigma      | at most 5 mV    | 3.36 (30 samples) |            |               |                  | met     |
+| settle_rise       | at most 250 ns  | 167           | 186            | 167           | 217              | met     |
+| settle_fall       | at most 5000 ns | 352           | 372            | 332           | 402              | met     |
+| loop_pm           | at least 55 deg | 75.9          | 74.2           | 67.7          | 79.0             | met     |
 | supply_current    | at most 45 uA   | 32.6          |                |               |                  | met     |
-| startup           | at most 10 us   | 4.52          | 4.72           | 3.77          | 4.90             | met     |
-| model             | -1.5 to 1.5 %   | 1.18          |                |               |                  | met     |
-| stretch_200mv     | -10 to 10 %     | 7.90          | 4.43           | 11.79         | 11.88            | missed (stretch) |
-| stretch_5ghz      | -3 to 3 %       | 0.27          |                |               |                  | met (stretch) |
-| detect_dc_coupled | -5 to 5 %       | -3.22 to 0.85 | -3.63 to -0.68 | -2.83 to 2.46 | -2.22 to 3.11    | met (own row) |
+| startup           | at most 10 us   | 4.53          | 4.70           | 3.78          | 4.91             | met     |
+| model             | -1.5 to 1.5 %   | 1.13          |                |               |                  | met     |
+| stretch_200mv     | -10 to 10 %     | 7.84          | 4.33           | 11.77         | 11.84            | missed (stretch) |
+| stretch_5ghz      | -3 to 3 %       | 0.38          |                |               |                  | met (stretch) |
+| detect_dc_coupled | -5 to 5 %       | -3.23 to 0.85 | -3.69 to -0.71 | -2.82 to 2.48 | -2.21 to 3.12    | met (own row) |
 | ota_gain          | at least 54 dB  | 82.8          | 83.4           | 80.8          | 80.8             | met (own row) |
-| headroom          | at least 50 mV  | 83.8          | 75.7           | 92.3          | 92.3             | met (own row) |
+| headroom          | at least 50 mV  | 81.8          | 73.0           | 90.7          | 90.7             | met (own row) |
+| supply_rejection  | at least 40 dB  | 51.0, 54.4    | 49.8, 50.6     | 51.4, 49.3    | 50.4, 57.4       | met (own row) |
 | tail_ratio        | 0.95 to 1.05    | 1.000         | 1.000          | 1.000         | 1.000            | met (own row) |
 
 A range gives the least and the greatest value over the row's amplitudes
-(300, 400 and 500 mV). Each other figure is the worst over the row's runs. The
-function rows take the worse of 2.4 GHz and 100 MHz. In signoff's table every
-row now reads "met" with no mention of the schematic, because every cell has
-its layout. The model row is the Python model less the transistors at
-400 mV, and tail_ratio is the model's fit of the replica's tail over the
+(300, 400 and 500 mV). supply_rejection gives 1 MHz, then 5 MHz. Each other
+figure is the worst over the row's runs. The function rows take the worse of
+2.4 GHz and 100 MHz. The model row is the Python model less the transistors
+at 400 mV, and tail_ratio is the model's fit of the replica's tail over the
 rectifier's. A replica tail of twice the width reads 2.00 and moves the
 model's own error at 400 mV from -0.52% to +7.15% (signoff sim of the
 model_fits bench at tt, commit 952fd56, without and with
 tests/faults/replica_tail_doubled.patch).
 
-The table below compares each binding row's worst figure before the macro was
-drawn (commit 477f093: rectifier and OTA drawn, bias cell, followers and the
-wiring between cells estimated) with the macro's extraction.
+### 3.1 Supply rejection
 
-| Row               | Limit           | Before (477f093) | Macro (218b9a5) |
+The psrr bench puts 20 mV at 1 or 5 MHz on vdd through the harness's 1 ohm,
+with a 400 mV tone at 100 MHz on the input. It reads the ripple's component in
+OUTP - OUTN over the whole periods from 1 to 3 us, after the loop has
+settled, and the row supply_rejection holds it at least 40 dB below the
+ripple at every corner. The bench adds the kit's junction diode of each
+follower's deep n-well pocket, which the extraction holds only as a fixed
+capacitance. The table below gives the drawn macro before this work (the
+bench at commit 63c3270, with the pw2dn diode of the old shared well to vdd)
+and now (commit f59426e), in dB.
+
+| Corner           | 1 MHz before | 1 MHz now | 5 MHz before | 5 MHz now |
+|------------------|-------------:|----------:|-------------:|----------:|
+| tt               | 39.6         | 51.0      | 20.5         | 54.4      |
+| slow             | 40.0         | 49.8      | 21.4         | 50.6      |
+| fast             | 39.1         | 51.4      | 19.4         | 49.3      |
+| ff_passives_high | 38.6         | 50.4      | 21.0         | 57.4      |
+
+The ripple entered through the OTA's input pair, whose n-well sat on vdd and
+moved the tail node 4 mV by body effect, and through the followers, whose
+drains coupled into VDC and whose well junctions reached vdd. The failure
+note doc/failures/supply_ripple.rst gives the runs that found each path. The
+fix adds five resistor segments, one gate capacitor and two native cascodes,
+and no current. The extraction's coupling from vdd fell from 15.5, 11.8 and
+15.4 fF to 12.3, 6.0 and 4.9 fF on S1, S2 and VO, from 38.8 and 38.5 fF to
+0.9 and 1.4 fF on OUTP and OUTN, and from 7.0 fF to none on VDC (psrr bench's
+cells.spice, commits 63c3270 and f59426e).
+
+The table below compares each binding row's worst figure on the drawn macro
+before the supply-rejection work (commit 218b9a5) with the macro now.
+
+| Row               | Limit           | Before (218b9a5) | Now (f59426e) |
 |-------------------|-----------------|------------------|---------------|
-| function_tt       | -5 to 5 %       | -1.74            | -1.87         |
-| function          | -5 to 5 %       | -2.67            | -2.76         |
-| detect_error      | -5 to 5 %       | -3.45 to 3.33    | -3.56 to 3.06 |
-| hf_vs_lf          | -2 to 2 %       | 0.14             | 0.05          |
-| drift             | at most 12 mV   | 9.40             | 9.21          |
-| offset_sigma      | at most 5 mV    | 2.49             | 2.81          |
-| settle_rise       | at most 250 ns  | 216.8            | 216.6         |
-| settle_fall       | at most 5000 ns | 402.4            | 402.5         |
-| loop_pm           | at least 55 deg | 67.9             | 68.0          |
+| function_tt       | -5 to 5 %       | -1.87            | -1.94         |
+| function          | -5 to 5 %       | -2.76            | -2.86         |
+| detect_error      | -5 to 5 %       | -3.56 to 3.06    | -3.65 to 3.04 |
+| hf_vs_lf          | -2 to 2 %       | 0.05             | 0.09          |
+| drift             | at most 12 mV   | 9.21             | 9.40          |
+| offset_sigma      | at most 5 mV    | 2.81             | 3.36          |
+| settle_rise       | at most 250 ns  | 216.6            | 216.7         |
+| settle_fall       | at most 5000 ns | 402.5            | 402.3         |
+| loop_pm           | at least 55 deg | 68.0             | 67.7          |
 | supply_current    | at most 45 uA   | 32.6             | 32.6          |
-| startup           | at most 10 us   | 4.71             | 4.90          |
-| model             | -1.5 to 1.5 %   | 1.17             | 1.18          |
-| detect_dc_coupled | -5 to 5 %       | -3.49 to 3.34    | -3.63 to 3.11 |
+| startup           | at most 10 us   | 4.90             | 4.91          |
+| model             | -1.5 to 1.5 %   | 1.18             | 1.13          |
+| detect_dc_coupled | -5 to 5 %       | -3.63 to 3.11    | -3.69 to 3.12 |
 | ota_gain          | at least 54 dB  | 80.8             | 80.8          |
-| headroom          | at least 50 mV  | 74.9             | 75.7          |
+| headroom          | at least 50 mV  | 75.7             | 73.0          |
 
-With the bias cell, the followers and the wiring between cells drawn, the
-detected value reads 0.1 to 0.2% of A lower at tt and 400 mV.
 The offset sigma is a 30-sample estimate, whose own 95% range is about -20%
-to +34% of the true sigma. The extracted bias cell and followers draw their
-mismatch finger by finger, so the 30 fixed seeds fall on other devices than
-before and the estimate moved from 2.49 to 2.81 mV.
+to +34% of the true sigma. The new devices change which of the fixed seeds'
+draws fall on which device, and the estimate moved from 2.81 to 3.36 mV. With
+200 samples the sigma reads 2.95 mV before (signoff sim
+signoff/peaksense.toml offset --corner tt --samples 200 at commit 63c3270,
+whose circuit is that of 218b9a5) and 2.93 mV now (`make mismatch`,
+runs/mismatch.md, commit f59426e), so the mismatch itself has not grown. The
+worst of the 200 samples reads -16.8 mV, 8.7 mV below their mean of -8.1 mV,
+which is the detection error at 400 mV and 100 MHz.
 
 detect, settle, loop, function, drift and startup were also run on the
 macro's extraction at seven more crossings of process, supply, temperature and
