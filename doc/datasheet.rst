@@ -26,6 +26,12 @@ capacitors, so their drops cancel too. The technique follows *A Low-Power
 High-Frequency CMOS Peak Detector* (Li, Gao and Qin, Chinese Journal of
 Semiconductors, 2006), section 2.
 
+Supply ripple is kept off the hold nodes and VDC. A filtered copy of vdd,
+quiet (205 kohm into 4.7 pF, no DC current), holds the OTA input pair's
+n-well and the gates of two native cascodes on the followers' drains, and
+each follower sits in a deep n-well pocket tied to its own output. 20 mV on
+vdd at 1 or 5 MHz reaches OUTP - OUTN at least 49 dB down at every corner.
+
 The block diagram below shows the four cells. Every cell is drawn in Magic,
 and so is the macro that places them and wires them together. Every figure
 of section 4 simulates the macro's extraction, leaves and top-level wiring
@@ -40,6 +46,7 @@ together, or a drawn cell's own extraction.
                   1 pF     1 pF
         OTA (+S1, -S2) ── VO ── M2 ── S2 ──┬── C2 0.1 pF
                                            └── It 1.5 uA
+   vdd ── 205 k ── quiet 4.7 pF ── OTA pair's n-well, follower cascode gates
 
 2. Ports
 ========
@@ -320,7 +327,7 @@ The model bench (``python3 -m model.bench``) first runs the whole detector
 at 400 mV and 2.4 GHz under the function bench's conditions, then fits the
 model at the amplitude measured at the pin in that run, and prints
 agreement_pct, the model less the transistors in % of A (``signoff run``,
-commit 218b9a5). The fits at tt are given below, at the pin amplitude of 401.3
+commit f59426e). The fits at tt are given below, at the pin amplitude of 401.3
 mV.
 
 ==========================  ===========
@@ -328,14 +335,14 @@ Fit or figure               tt
 ==========================  ===========
 n                           1.198
 n·UT·ln(rho)                92.9 mV
-rho                         20.07
-k                           4.99 %
+rho                         20.06
+k                           5.01 %
 Vos                         -196 uV
-dVf                         4.88 mV
+dVf                         5.08 mV
 Tail ratio                  1.000
-Model, OUTP - OUTN          398.76 mV
-Transistors, OUTP - OUTN    394.04 mV
-agreement_pct               1.18 %
+Model, OUTP - OUTN          398.45 mV
+Transistors, OUTP - OUTN    393.90 mV
+agreement_pct               1.13 %
 Model's own error           -0.64 %
 ==========================  ===========
 
@@ -367,16 +374,16 @@ noise below is an estimate from ``.noise``. It is the small-signal output
 noise of OUTP - OUTN with the loop held at its DC-equivalent operating point,
 M1's gate at the level where its source sits as a 400 mV tone leaves it, at
 tt (the model bench of ``signoff run signoff/peaksense.toml``, commit
-218b9a5). The loop is built from the leaves' extractions, as in the loop
+f59426e). The loop is built from the leaves' extractions, as in the loop
 bench, without the macro's top-level wiring, which adds no resistor.
 
 =================================  ==================
 Figure                             Estimate
 =================================  ==================
 Density at 1 kHz                   789 nV/sqrt(Hz)
-Density at 1 MHz                   98.6 nV/sqrt(Hz)
-Density at 100 MHz                 10.0 nV/sqrt(Hz)
-Integrated, 1 kHz to 100 MHz       408 uV rms
+Density at 1 MHz                   98.9 nV/sqrt(Hz)
+Density at 100 MHz                 9.8 nV/sqrt(Hz)
+Integrated, 1 kHz to 100 MHz       393 uV rms
 =================================  ==================
 
 The band is 1 kHz to 100 MHz. At its upper edge the density has fallen to a
@@ -384,11 +391,12 @@ tenth of its value at 1 MHz, so the integral holds nearly all of the noise
 that a sample on the ADC's capacitor takes. Below 1 kHz the density keeps
 rising as flicker noise does. That noise reads as a slow drift of the
 offset, and the density at 1 kHz stands for it. The same run checks that
-each of the five poly resistors (R_in, the two VDC filter resistors, the
-nbias filter resistor and the OTA's zero resistor) makes noise. The bias
+each of the ten poly resistors (R_in, the two VDC filter resistors, the
+nbias filter resistor, the OTA's zero resistor and the quiet filter's five
+segments) makes noise. The bias
 cell's four dummy resistors have both ends on vss, carry no current and make
 no noise, so the check passes over them. At 300 mV
-the integrated noise is 0.14% of A.
+the integrated noise is 0.13% of A.
 
 7. Typical curves
 =================

@@ -197,7 +197,7 @@ gain. The stretch row stretch_200mv misses at the three hot crossings at
 Every drawn cell and the macro have configurations of their own, each signed
 off at tt, slow and fast on its own extraction with drc, lvs and pex, and the
 macro with its LEF abstract too. The figures come from `signoff run` of each
-configuration at commit 218b9a5.
+configuration at commit f59426e.
 
 | Configuration          | Own row          | Limit             | tt           | slow          | fast          |
 |------------------------|------------------|-------------------|--------------|---------------|---------------|
@@ -205,8 +205,8 @@ configuration at commit 218b9a5.
 | signoff/ota.toml       | ota_block_gain   | at least 54 dB    | 83.5         | 83.7          | 82.3          |
 | signoff/bias.toml      | bias_vb          | 500 to 720 mV     | 602          | 671           | 543           |
 | signoff/bias.toml      | bias_tail        | 1.2 to 1.5 uA     | 1.35         | 1.33          | 1.37          |
-| signoff/followers.toml | gate_source_diff | -10 to 20 mV      | 4.87         | 5.27          | 4.78          |
-| signoff/macro.toml     | macro_error      | -5 to 5 %         | -1.82        | -2.64         | -0.92         |
+| signoff/followers.toml | gate_source_diff | -10 to 20 mV      | 5.07         | 5.60          | 4.91          |
+| signoff/macro.toml     | macro_error      | -5 to 5 %         | -1.85        | -2.71         | -0.92         |
 
 replica_cancel is the replica gate at balance less VB + A, with the input held
 at the DC level that gives M1 the mean current of a tone of amplitude A. It
@@ -247,10 +247,16 @@ C2, Cc, CNB, CDC1, CDC2 and CVB are the kit's MIM capacitor, and the resistors
 are the kit's 0.35 um high-po resistor. CVB is four units of 24.9 um, 5.03 pF
 in all, drawn in the schematic as four instances so that lvs matches unit for
 unit. The bias cell's MIM sits beside its devices, not over them. The two
-followers (8 fingers of 10/2 each) stand mirror-symmetric in one deep n-well
-on vdd, split by an n-well bar into two isolated p-wells. Each p-well's tap
-ring is tied to its own follower's source. Every port is labelled on metal in
-the cell's top, and the OTA's inner nets tail, mirror, stage and zero are
+followers (8 fingers of 10/2 each) stand mirror-symmetric, each in an
+isolated p-well inside a deep n-well pocket of its own, 6.3 um from the
+other. Each pocket's p-well tap and n-well ring are tied to its own
+follower's source, so neither well junction of an output reaches vdd. The
+native cascodes (4/0.8) stand above the pockets, mirrored, with the quiet
+filter between them: five 0.35 x 40 um high-po segments in series and six
+10/10 gate-capacitor fingers. The OTA's input pair has its own n-well, with a
+tap row on quiet under the vdd rail, 1.3 um from the tail and load well on
+vdd. Every port is labelled on metal in the cell's top, and the OTA's inner
+nets tail, mirror, stage and zero and the followers' drainp and drainn are
 labelled too, because benches probe them.
 
 The macro, layout/peaksense.tcl, reads the four leaves from the GDS files
@@ -266,6 +272,7 @@ cells.
 | S1, S2     | mirror images: metal2 stub, 4.875 um of metal3, metal2 onto the OTA's gate strap |
 | VO         | metal4 track in the channel from the OTA output to M2's gates and the OUTP follower |
 | VDC, nbias, pbias | metal4 tracks in the channel between the rows                   |
+| quiet      | metal4 track under the top row, from the followers' pad to a metal3 riser on the OTA's well row |
 | vdd, vss   | metal1 rails with substrate taps, vss on the bottom and left edges, vdd on the top and right |
 
 The RF input enters on the left edge, with vss below it and a vss shield above
@@ -280,27 +287,29 @@ labelled in the macro's top cell, so that they keep their names in its flat
 extraction. The OTA's inner nets take the instance's name there, as
 xota_stage.
 
-The macro is 181.0 x 134.0 um (24,254 um²) in its LEF abstract,
+The macro is 191.3 x 134.0 um (25,634 um²) in its LEF abstract,
 build/layout/peaksense.lef, which Magic writes with the inner geometry as
-obstructions. signoff's area figure, 24,265 um², takes the GDS's bounding box
-with the implant's margin round the substrate taps. Its pins, all at the edge, are given in the table below.
+obstructions. signoff's area figure, 25,646 um², takes the GDS's bounding box
+with the implant's margin round the substrate taps. The OTA's vdd rail is
+reached from above, because its Miller zero sits on metal2 beside the rail's
+right end. Its pins, all at the edge, are given in the table below.
 
 | Pin   | Layer  | Edge  | Position (um)                 |
 |-------|--------|-------|-------------------------------|
-| vdd   | metal1 | top   | y 132.0 to 134.0, x 0 to 179.9 |
+| vdd   | metal1 | top   | y 132.0 to 134.0, x 0 to 190.2 |
 | vss   | metal1 | left  | x 0 to 2.0, y 1.7 to 39.3     |
 | in    | metal2 | left  | y 41.15 to 41.75              |
 | en    | metal2 | top   | x 16.1 to 16.7                |
 | ibias | metal2 | top   | x 22.2 to 22.8                |
-| outp  | metal2 | top   | x 143.5 to 144.1              |
-| outn  | metal2 | top   | x 164.9 to 165.5              |
+| outp  | metal2 | top   | x 136.7 to 137.3              |
+| outn  | metal2 | top   | x 182.0 to 182.6              |
 
 ![peaksense macro](doc/figures/layout_peaksense.png)
 
 Each leaf and the macro is signed off on its own: zero drc errors in Magic's
 full rules and the kit's KLayout deck, an lvs match, and an own row on its
 extraction (section 3). The leaves occupy 2,580 um² (rectifier), 2,712 um²
-(OTA), 9,450 um² (bias) and 1,098 um² (followers). Four faults are planted as
+(OTA), 9,450 um² (bias) and 3,959 um² (followers). Four faults are planted as
 patches (tests/faults/). One gives M2 the width of M1 in the schematic and
 the layout alike, so lvs still matches and function_tt fails on the macro,
 whose script places the OTA from the rectifier's drawn width, so a widened
@@ -333,6 +342,7 @@ make sim          # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude,
 make layout       # the four leaves' GDS, then the macro's GDS and LEF, from the Magic scripts
 make check        # the test command: packages, netlists and layouts, tests, signoff run on every configuration
 make crossings    # detect, settle, loop, function, drift and startup at the crossings, outside CI
+make mismatch     # offset bench with 200 fixed-seed samples at tt, recorded in runs/mismatch.md, outside CI
 make model-sweep  # model from 50 to 600 mV against detect points at tt, slow and fast, outside CI
 make datasheet    # curves of doc/datasheet.rst, remade from the runs they name
 ```
