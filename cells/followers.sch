@@ -43,13 +43,13 @@ C {lab_pin.sym} 520 -30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 520 -60 0 0 {name=l16 lab=vss}
 
 T {drain cascodes} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -500 0 0 {name=MCP L=0.8 W=4 nf=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -500 0 0 {name=MCP L=0.9 W=1 nf=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l18 lab=quiet}
 C {lab_pin.sym} 20 -470 0 0 {name=l19 lab=drainp}
 C {lab_pin.sym} 20 -500 0 0 {name=l20 lab=vss}
 T {native: the follower keeps most of its drain voltage, so its gain does not move} 60 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 -500 0 0 {name=MCN L=0.8 W=4 nf=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 -500 0 0 {name=MCN L=0.9 W=1 nf=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 480 -500 0 0 {name=l22 lab=quiet}
 C {lab_pin.sym} 520 -470 0 0 {name=l23 lab=drainn}

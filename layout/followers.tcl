@@ -200,22 +200,24 @@ pocket  1
 # ------------------------------------------------------------------------------
 # cascodes
 # ------------------------------------------------------------------------------
-# Native 4/0.8, gate contact below and bridged to the quiet bar. The outer
+# Native 1/0.9, gate contact below and bridged to the quiet bar. The outer
 # stripe, the drain, rises to the vdd rail, and the inner one, the source,
-# drops on metal2 across the quiet bar to the drain strap.
+# drops on metal2 across the quiet bar to the drain strap. The narrow device
+# keeps 0.2 V across the cascode hot, where the native threshold is lowest.
 
 proc cascode {name side} {
     global centre follower_dx cascode_dx cascode_y drain_y height rail quiet_y
     set x [expr {$centre + $side * ($follower_dx + $cascode_dx)}]
 
-    device $name nfet_03v3_nvt $x $cascode_y w 4 l 0.8 nf 1 guard 0 topc 0 botc 1
-    set source [expr {$x - $side * 0.545}]
-    set drain [expr {$x + $side * 0.545}]
-    rect m1 [expr {$drain - 0.115}] [expr {$cascode_y + 2.0}] \
+    device $name nfet_03v3_nvt $x $cascode_y w 1 l 0.9 nf 1 guard 0 topc 0 botc 1
+    set source [expr {$x - $side * 0.595}]
+    set drain [expr {$x + $side * 0.595}]
+    set middle [expr {$cascode_y + 0.155}]
+    rect m1 [expr {$drain - 0.115}] [expr {$cascode_y + 0.5}] \
         [expr {$drain + 0.115}] [expr {$height - $rail}]
-    rect m1 [expr {$x - 0.38}] [expr {[lindex $quiet_y 1] - 0.1}] [expr {$x + 0.38}] [expr {$cascode_y - 2.1}]
-    via1 $source $cascode_y
-    rect m2 [expr {$source - 0.15}] $drain_y [expr {$source + 0.15}] $cascode_y
+    rect m1 [expr {$x - 0.38}] [expr {[lindex $quiet_y 1] - 0.1}] [expr {$x + 0.38}] [expr {$cascode_y - 0.6}]
+    via1 $source $middle
+    rect m2 [expr {$source - 0.15}] $drain_y [expr {$source + 0.15}] $middle
     via1 $source $drain_y
 }
 
