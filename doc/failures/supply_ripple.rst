@@ -61,11 +61,14 @@ corner near 160 kHz. It carries no DC current, so it sits at vdd.
 - Each follower's drain is held by a native cascode whose gate is on quiet,
   so VDC sees a quiet drain. An lvt cascode left the follower 0.24 V of drain
   at slow and 500 mV, where its drain-induced barrier lowering changes with
-  the signal and moved the detection error by -0.22 % of A. The native device
-  leaves 0.64 V and moves it by -0.08 %.
+  the signal and moved the detection error by -0.22 % of A. A native 4/0.8
+  device moved it by -0.08 %, but kept only 0.14 V across itself at the
+  sf_hot crossing (crossing runs at commit b00d9b0), so the cascode is a
+  native 1/0.9, which keeps 0.21 V there and moves the error by -0.11 %
+  (loop and detect benches, schematic).
 - Each follower sits in a deep n-well pocket of its own, tied to its output,
   so no well junction of an output reaches vdd.
 
-On the schematic the three together read 45.8 dB at fast, 48.9 dB at
-ff_passives_high and 50.8 dB at tt at 5 MHz (psrr bench, signoff sim
---schematic at commit 231aa9a).
+On the macro's extraction the three together read 49.4 dB or more at 1 and
+5 MHz at every corner (psrr bench, signoff sim at commit a416487), against
+38.6 to 40.0 dB at 1 MHz and 19.4 to 21.4 dB at 5 MHz before.
