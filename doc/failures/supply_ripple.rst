@@ -63,7 +63,7 @@ corner near 160 kHz. It carries no DC current, so it sits at vdd.
   at slow and 500 mV, where its drain-induced barrier lowering changes with
   the signal and moved the detection error by -0.22 % of A. A native 4/0.8
   device moved it by -0.08 %, but kept only 0.14 V across itself at the
-  sf_hot crossing (crossing runs at commit b00d9b0), so the cascode is a
+  sf_hot crossing (make crossings on the circuit of commit f59426e), so the cascode is a
   native 1/0.9, which keeps 0.21 V there and moves the error by -0.11 %
   (loop and detect benches, schematic).
 - Each follower sits in a deep n-well pocket of its own, tied to its output,
