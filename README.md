@@ -185,6 +185,35 @@ runs/mismatch.md, commit f59426e), so the mismatch itself has not grown. The
 worst of the 200 samples reads -16.8 mV, 8.7 mV below their mean of -8.1 mV,
 which is the detection error at 400 mV and 100 MHz.
 
+### 3.2 The 200 mV stretch row
+
+stretch_200mv stays unmet at fast and ff_passives_high, where a 200 mV tone
+reads 11.8% high. The model sweep on the macro (runs/model_sweep.md, `make
+model-sweep` at commit 33c25d4) splits the model's error at 200 mV into the
+feedthrough loss, n·UT·ln I0(A(1 - n·k)/(n·UT)) less n·UT·ln I0(A/(n·UT)),
+and the rest, which is mostly the n·UT·ln term that the width ratio cancels
+only near 400 mV. The split is worked from the sweep's printed n and k with
+model/law.py. The model itself reads about 4% of A above the transistors at
+200 mV, so its terms show the balance and not the figure.
+
+| Corner | n     | k      | Model at 200 mV | Feedthrough loss | Rest   | Transistors |
+|--------|-------|--------|-----------------|------------------|--------|-------------|
+| tt     | 1.216 | 4.98 % | 11.78 %         | -5.54 %          | 17.32 % | 7.82 %     |
+| slow   | 1.213 | 4.79 % | 8.58 %          | -5.44 %          | 14.01 % | 4.30 %     |
+| fast   | 1.220 | 5.34 % | 15.56 %         | -5.84 %          | 21.41 % | 11.75 %    |
+
+The uncancelled term grows as 1/A below the ratio's centre, and it is
+largest hot, where n·UT is largest. Three attempts on the rectifier were run
+on the schematic at the four corners (runs/stretch_200mv.md, `sh
+runs/stretch.sh`, patches in runs/stretch/). A width ratio of 9.1 instead of
+10 meets the stretch row at every corner (9.3% at ff_passives_high), but
+moves the binding row's 500 mV point at slow from -3.46% to -4.31%, which
+gives up more than half of its margin. Halving the feedthrough, with a doubled
+hold capacitor and tails or with M1 and M2 narrowed to 60 and 6 um, raises
+the 200 mV error more than the 400 mV error, because less of the tone is lost
+to the hold node at small amplitude, to 14.1% and 17.6% at ff_passives_high.
+The row therefore stays in signoff/pending with its best figure, 11.84%.
+
 detect, settle, loop, function, drift and startup were also run on the
 macro's extraction at seven more crossings of process, supply, temperature and
 passives (runs/crossings.md, commit 76b6d3a). From 300 to 500 mV they read -4.08% to
