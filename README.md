@@ -208,11 +208,13 @@ on the schematic at the four corners (runs/stretch_200mv.md, `sh
 runs/stretch.sh`, patches in runs/stretch/). A width ratio of 9.1 instead of
 10 meets the stretch row at every corner (9.3% at ff_passives_high), but
 moves the binding row's 500 mV point at slow from -3.46% to -4.31%, which
-gives up more than half of its margin. Halving the feedthrough, with a doubled
-hold capacitor and tails or with M1 and M2 narrowed to 60 and 6 um, raises
-the 200 mV error more than the 400 mV error, because less of the tone is lost
-to the hold node at small amplitude, to 14.1% and 17.6% at ff_passives_high.
-The row therefore stays in signoff/pending with its best figure, 11.84%.
+gives up more than half of its margin. Less feedthrough, with a doubled hold
+capacitor and tails or with M1 and M2 narrowed to 60 and 6 um, raises the
+200 mV error by more than the 400 mV error (at tt by 2.9 and 1.9% of A, and
+by 6.5 and 4.0%), to 14.1% and 17.6% at ff_passives_high, so a ratio
+recentred on top of either cannot bring 200 mV within 10% at a smaller cost
+at 500 mV than the first attempt. The row therefore stays in signoff/pending
+with its best figure, 11.84%.
 
 detect, settle, loop, function, drift and startup were also run on the
 macro's extraction at seven more crossings of process, supply, temperature and
