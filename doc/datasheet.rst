@@ -123,7 +123,7 @@ drawn cell alone. The model row compares the Python model of section 5 with
 the macro's transistors, and the tail ratio is one of the model's block fits.
 Every figure comes from ``signoff run`` of its configuration
 (signoff/peaksense.toml, signoff/macro.toml and one for each leaf) at commit
-f59426e.
+a416487.
 
 .. list-table::
    :header-rows: 1
@@ -136,17 +136,17 @@ f59426e.
      - Source
    * - function_tt
      - -5 to 5 %
-     - -1.94 %
+     - -1.96 %
      - tt, 100 MHz
      - macro
    * - function
      - -5 to 5 %
-     - -2.86 %
+     - -2.88 %
      - slow, 100 MHz
      - macro
    * - detect_error
      - -5 to 5 %
-     - -3.65 to 3.04 %
+     - -3.68 to 3.02 %
      - slow, 500 mV; ff_passives_high, 300 mV
      - macro
    * - hf_vs_lf
@@ -161,22 +161,22 @@ f59426e.
      - macro
    * - offset_sigma
      - at most 5 mV
-     - 3.36 mV
+     - 2.97 mV
      - tt, 30 samples
      - macro
    * - settle_rise
      - at most 250 ns
-     - 216.7 ns
+     - 216.8 ns
      - ff_passives_high
      - macro
    * - settle_fall
      - at most 5000 ns
-     - 402.3 ns
+     - 411.3 ns
      - ff_passives_high
      - macro
    * - loop_pm
      - at least 55 deg
-     - 67.7 deg
+     - 67.5 deg
      - fast, 500 mV
      - leaves' extractions and the macro's wiring
    * - supply_current
@@ -186,17 +186,17 @@ f59426e.
      - macro
    * - startup
      - at most 10 us
-     - 4.91 us
+     - 4.93 us
      - ff_passives_high
      - macro
    * - model
      - -1.5 to 1.5 %
-     - 1.13 %
+     - 1.14 %
      - tt, 400 mV
      - model against the macro
    * - stretch_200mv
      - -10 to 10 %
-     - 11.84 %, missed
+     - 11.82 %, missed
      - ff_passives_high
      - macro
    * - stretch_5ghz
@@ -206,7 +206,7 @@ f59426e.
      - macro
    * - detect_dc_coupled
      - -5 to 5 %
-     - -3.69 %
+     - -3.72 %
      - slow, 500 mV, VB - 50 mV
      - macro
    * - ota_gain
@@ -216,13 +216,13 @@ f59426e.
      - leaves' extractions and the macro's wiring
    * - headroom
      - at least 50 mV
-     - 73.0 mV
+     - 72.3 mV
      - slow, 300 mV
      - leaves' extractions and the macro's wiring
    * - supply_rejection
      - at least 40 dB
-     - 49.3 dB
-     - fast, 5 MHz
+     - 49.4 dB
+     - slow, 1 MHz
      - macro
    * - tail_ratio
      - 0.95 to 1.05
@@ -251,12 +251,12 @@ f59426e.
      - extracted cell
    * - gate_source_diff
      - -10 to 20 mV
-     - 4.78 to 5.27 mV
+     - 4.97 to 5.70 mV
      - fast; slow
      - extracted cell
    * - macro_error
      - -5 to 5 %
-     - -2.64 %
+     - -2.74 %
      - slow, 400 mV
      - macro alone
 
@@ -327,7 +327,7 @@ The model bench (``python3 -m model.bench``) first runs the whole detector
 at 400 mV and 2.4 GHz under the function bench's conditions, then fits the
 model at the amplitude measured at the pin in that run, and prints
 agreement_pct, the model less the transistors in % of A (``signoff run``,
-commit f59426e). The fits at tt are given below, at the pin amplitude of 401.3
+commit a416487). The fits at tt are given below, at the pin amplitude of 401.3
 mV.
 
 ==========================  ===========
@@ -338,11 +338,11 @@ n·UT·ln(rho)                92.9 mV
 rho                         20.06
 k                           5.01 %
 Vos                         -196 uV
-dVf                         5.08 mV
+dVf                         5.16 mV
 Tail ratio                  1.000
-Model, OUTP - OUTN          398.45 mV
-Transistors, OUTP - OUTN    393.90 mV
-agreement_pct               1.13 %
+Model, OUTP - OUTN          398.37 mV
+Transistors, OUTP - OUTN    393.81 mV
+agreement_pct               1.14 %
 Model's own error           -0.64 %
 ==========================  ===========
 
@@ -361,10 +361,11 @@ operating point of the tone being modelled.
 
 ``make model-sweep`` fits and evaluates the model from 50 to 600 mV at tt,
 slow and fast, and runs the detect bench at 200, 300, 400, 500 and 600 mV.
-runs/model_sweep.md records the table, the command and the commit. The model
-reads above the transistors at small tones, by 2.0 to 2.3% of A at 300 mV
-and 3.4 to 4.1% at 200 mV, and within 0.6% from 500 mV up. It therefore puts
-the fast corner's 300 mV point at 5.09%, where the transistors read 3.05%.
+runs/model_sweep.md records the table, the command and the commit (33c25d4,
+on the macro). The model reads above the transistors at small tones, by 2.2
+to 2.4% of A at 300 mV and 3.8 to 4.3% at 200 mV, and within 0.6% from
+500 mV up. It therefore puts the fast corner's 300 mV point at 4.91%, where
+the transistors read 2.67%.
 
 6. Noise
 ========
@@ -374,16 +375,16 @@ noise below is an estimate from ``.noise``. It is the small-signal output
 noise of OUTP - OUTN with the loop held at its DC-equivalent operating point,
 M1's gate at the level where its source sits as a 400 mV tone leaves it, at
 tt (the model bench of ``signoff run signoff/peaksense.toml``, commit
-f59426e). The loop is built from the leaves' extractions, as in the loop
+a416487). The loop is built from the leaves' extractions, as in the loop
 bench, without the macro's top-level wiring, which adds no resistor.
 
 =================================  ==================
 Figure                             Estimate
 =================================  ==================
 Density at 1 kHz                   789 nV/sqrt(Hz)
-Density at 1 MHz                   98.9 nV/sqrt(Hz)
-Density at 100 MHz                 9.8 nV/sqrt(Hz)
-Integrated, 1 kHz to 100 MHz       393 uV rms
+Density at 1 MHz                   99.0 nV/sqrt(Hz)
+Density at 100 MHz                 10.1 nV/sqrt(Hz)
+Integrated, 1 kHz to 100 MHz       388 uV rms
 =================================  ==================
 
 The band is 1 kHz to 100 MHz. At its upper edge the density has fallen to a
