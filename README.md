@@ -185,10 +185,10 @@ to +34% of the true sigma, and the new devices change which of the fixed
 seeds' draws fall on which device. It read 3.36 mV with the cascodes at 4/0.8
 (commit f59426e) and 2.97 mV now. With 200 samples the sigma reads 2.95 mV
 before (signoff sim signoff/peaksense.toml offset --corner tt --samples 200
-at commit 63c3270, whose circuit is that of 218b9a5) and MISMATCH_SIGMA mV now
-(`make mismatch`, runs/mismatch.md, commit MISMATCH_COMMIT), so the mismatch itself
-has not grown. The worst of the 200 samples reads MISMATCH_WORST mV, against their
-mean of MISMATCH_MEAN mV, which is the detection error at 400 mV and 100 MHz.
+at commit 63c3270, whose circuit is that of 218b9a5) and 2.89 mV now
+(`make mismatch`, runs/mismatch.md, commit 0370e2f), so the mismatch itself
+has not grown. The worst of the 200 samples reads -16.7 mV, against their
+mean of -7.9 mV, which is the detection error at 400 mV and 100 MHz.
 
 ### 3.2 The 200 mV stretch row
 
