@@ -267,7 +267,9 @@ its own mean. stretch_200mv and stretch_5ghz are stretch rows, which are
 printed and gate nothing. stretch_200mv misses at fast, where the 200 mV
 tone reads 11.8% high, and at ff_passives_high, where it reads 11.8% high.
 supply_rejection is 20 mV of ripple on vdd at 1 and 5 MHz over its
-component in OUTP - OUTN, with a 400 mV tone at 100 MHz on the input.
+component in OUTP - OUTN, with a 400 mV tone at 100 MHz on the input. The
+offset sigma row takes 30 fixed-seed samples. With 200 samples at tt the
+sigma reads 2.89 mV (``make mismatch``, runs/mismatch.md, commit 0370e2f).
 The loop bench breaks the loop at VO, which the macro's flat extraction
 cannot, so it builds the loop from the leaves' extractions and adds the
 macro's top-level wiring on VO, S1 and S2 as capacitors of 16, 5 and 6 fF
