@@ -223,12 +223,12 @@ with its best figure, 11.82%.
 
 detect, settle, loop, function, drift and startup were also run on the
 macro's extraction at seven more crossings of process, supply, temperature and
-passives (runs/crossings.md, commit 76b6d3a). From 300 to 500 mV they read -4.08% to
-+3.40%, the 6 dB rise settles in 226 ns or less, drift is 9.51 mV or less,
-start-up takes 5.02 us or less, and every crossing keeps 74 mV or more of
-headroom, 69.9 degrees or more of phase margin and 66.8 dB or more of OTA
-gain. The stretch row stretch_200mv misses at the three hot crossings at
-1.62 V, by up to 14.56% at fs_hot.
+passives (runs/crossings.md, circuit of commit a416487). From 300 to 500 mV
+they read -4.18% to +3.35%, the 6 dB rise settles in 235 ns or less, drift is
+9.74 mV or less, start-up takes 5.11 us or less, and every crossing keeps
+71 mV or more of headroom, 69.2 degrees or more of phase margin and 66.8 dB
+or more of OTA gain. The stretch row stretch_200mv misses at the three hot
+crossings at 1.62 V, by up to 14.46% at fs_hot.
 
 Every drawn cell and the macro have configurations of their own, each signed
 off at tt, slow and fast on its own extraction with drc, lvs and pex, and the
