@@ -405,11 +405,10 @@ the integrated noise is 0.13% of A.
 =================
 
 The curves are made by ``make datasheet`` (doc/plots.py), which names the run
-behind each one. Figures 2 to 9 were made at commit 218b9a5, on the macro.
-Figure 1 reads runs/model_sweep.csv, which ``make model-sweep`` made at commit
-6c244be, before the bias cell, the followers and the macro were drawn, and
-which has not been run again since. The curves are at tt unless they say
-otherwise.
+behind each one. Every figure was made at commit 2856f8b, on the macro. Figure 1
+reads runs/model_sweep.csv, which ``make model-sweep`` made at commit 33c25d4,
+with the feedthrough fit and the transistor points on the macro's extraction.
+The curves are at tt unless they say otherwise.
 
 The detection error against amplitude (figure 1) shows the model at tt,
 slow and fast as lines and the detect bench as points. Its scale is linear to
