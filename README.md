@@ -379,6 +379,7 @@ make layout       # the four leaves' GDS, then the macro's GDS and LEF, from the
 make check        # the test command: packages, netlists and layouts, tests, signoff run on every configuration
 make crossings    # detect, settle, loop, function, drift and startup at the crossings, outside CI
 make mismatch     # offset bench with 200 fixed-seed samples at tt, recorded in runs/mismatch.md, outside CI
+sh runs/stretch.sh  # 200 mV stretch attempts on the schematic, recorded in runs/stretch_200mv.md, outside CI
 make model-sweep  # model from 50 to 600 mV against detect points at tt, slow and fast, outside CI
 make datasheet    # curves of doc/datasheet.rst, remade from the runs they name
 ```
@@ -395,7 +396,7 @@ make datasheet    # curves of doc/datasheet.rst, remade from the runs they name
 | spice/      | hand-written top level, the macro's lvs reference          |
 | benches/    | ngspice testbenches, one per figure group, and their shared measurements in benches/measure/ |
 | signoff/    | sign-off configurations (detector, macro, each leaf), locked limits copy, pending list |
-| runs/       | configurations for the corner crossings and the model sweep, run outside CI, and their records |
+| runs/       | configurations and scripts for the corner crossings, the model sweep, the mismatch run and the 200 mV attempts, run outside CI, and their records |
 | tests/      | netlist test, measurement and model tests with known answers (inputs in tests/cases/), planted faults |
 | model/      | Python model of the rectifier law, its block fits, noise estimate and sweep |
 | doc/        | datasheet and its curves, operating point, design review record, design failures |
