@@ -305,5 +305,5 @@ simulates the macro's extraction. R26 came with the supply-rejection work.
        n-well pocket of its own, tied to its output, so the p-well junction
        carries no signal, and the bench adds the kit's ps2dn diode from
        each output to vss at the drawn pocket (332.9 um², 74.8 um).
-     - Row supply_rejection on the macro: 49.3 dB or more at 1 and 5 MHz
-       at every corner (signoff run, commit f59426e).
+     - Row supply_rejection on the macro: 49.4 dB or more at 1 and 5 MHz
+       at every corner (signoff run, commit a416487).
