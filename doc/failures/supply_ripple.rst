@@ -12,7 +12,7 @@ output carried the ripple at 39.6 dB of rejection at 1 MHz and 20.5 dB at
 macro's extraction (psrr bench, signoff sim at commit 63c3270).
 
 **Where it enters.** The psrr deck that signoff generated was rerun with the
-supply of one block at a time moved to a quiet 1.8 V source, and each node's
+supply of one block at a time moved to a quiet source at the corner's vdd, and each node's
 component at the ripple frequency was fitted over whole periods (schematic of
 commit 63c3270, 5 MHz, 1 us to 2 us). The table gives the output's rejection
 at tt, slow, fast and ff_passives_high.
