@@ -29,6 +29,16 @@ class SimulationError(Exception):
     pass
 
 
+def revision():
+    """The checkout a record is made from: its commit, and whether tracked
+    files differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    return f"commit {commit}" + (", with uncommitted changes" if dirty else "")
+
+
 def figures(log, name):
     """Every value printed under name, in order; raises if there is none."""
     values = []
