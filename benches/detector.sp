@@ -10,8 +10,13 @@ rref  ibias 0 100meg
 ven   en_src 0 pwl(0 {vdd} 1 {vdd})
 ren   en_src en 1k
 
+* range mode through 1 k: low, the normal mode, unless a row sets wide = 1
+.param wide = 0
+vwide wide_src 0 {wide*vdd}
+rwide wide_src wide 1k
+
 * detector
-xdut  vdd 0 en ibias in outp outn peaksense
+xdut  vdd 0 en wide ibias in outp outn peaksense
 
 * ADC sampling loads
 .include benches/loads.sp

@@ -11,6 +11,10 @@ rref  ibias 0 100meg
 ven   en_src 0 {vdd}
 ren   en_src en 1k
 
+* range mode: low, the normal mode, unless a row sets wide = 1
+.param wide = 0
+vwide  wide 0 {wide*vdd}
+
 * The detector is built from its leaves as in the top level, with a series
 * source between the OTA output and the replica gate, and a current source
 * into the replica side. The loop gain comes from both injections, because
@@ -18,7 +22,7 @@ ren   en_src en 1k
 * The bias cell's input tap stays on its own node, so R_in carries no DC and
 * VB and the follower input sit where a coupled tone leaves them.
 xbias  vdd 0 en ibias tap vb vdc nbias pbias bias
-xrect  vdd 0 in vx s1 s2 nbias rectifier
+xrect  vdd 0 in vx s1 s2 nbias wide rectifier
 xota   vdd 0 s1 s2 vo pbias quiet ota
 xfol   vdd 0 vx vdc outp outn nbias quiet followers
 
@@ -34,16 +38,24 @@ iinj   0 vx dc 0 ac {iac}
 
 .include benches/loads.sp
 
-* DC-equivalent input: the gate offset that raises M1's mean current as a
-* tone of amplitude amp does, A - n*UT*ln(sqrt(2*pi*A/(n*UT))) with n*UT = 35 mV.
-* A first operating point finds VB.
+* DC-equivalent input: M1's gate at the level that the law gives for a tone
+* of amplitude amp, m UT ln I0(A (1 - n k) / (m UT)) above the pin's mean,
+* with ln I0(x) = x - ln(2 pi x)/2 + ln(1 + 1/(8x) + 9/(128x^2) + 225/(3072x^3)),
+* within 0.21 mV of the exact level for A of 100 mV and more. UT follows the
+* corner's temperature. m, n and k are the model's fits at tt and 400 mV
+* (runs/model_sweep.md), which move by a few % over the corners: 1 % of m is
+* about 0.3 mV here. A first operating point finds VB.
 .param rs    = 1e12
 .param vac   = 1
 .param iac   = 0
 .param vin0  = 0.5
-.param shift = {amp - 0.0175 * ln(6.2832 * amp / 0.035)}
+.param gate_slope   = 1.48
+.param source_slope = 1.20
+.param feedthrough  = 0.026
+.func lni0(x) {x - 0.5*ln(2*pi*x) + ln(1 + 1/(8*x) + 9/(128*x*x) + 225/(3072*x*x*x))}
+.func mut() {gate_slope*8.617333e-5*(temper+273.15)}
+bshift shift 0 v = mut()*lni0(amp*(1 - source_slope*feedthrough)/mut())
 vin   rfx 0 {vin0}
-vsh   shift 0 {shift}
 rsrc  rfx in {rs}
 
 .control

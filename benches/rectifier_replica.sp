@@ -11,8 +11,8 @@ xmnb  nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=3 w=8 nf=2 ad=1.16 as=2.32 pd=8.
 ivb   vdd vb 2u
 xmvb  vb vb 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* rectifier with OTA input loads on both hold nodes
-xdut  vdd 0 in vo s1 s2 nbias rectifier
+* rectifier in its normal mode, with OTA input loads on both hold nodes
+xdut  vdd 0 in vo s1 s2 nbias 0 rectifier
 cs1   s1 0 20f
 cs2   s2 0 20f
 

@@ -14,7 +14,12 @@ rref  ibias 0 100meg
 ven   en_src 0 pwl(0 0 100n 0 101n {vdd})
 ren   en_src en 1k
 
-xdut  vdd 0 en ibias in outp outn peaksense
+* range mode through 1 k: low, the normal mode, unless a row sets wide = 1
+.param wide = 0
+vwide wide_src 0 {wide*vdd}
+rwide wide_src wide 1k
+
+xdut  vdd 0 en wide ibias in outp outn peaksense
 
 .include benches/loads.sp
 

@@ -28,6 +28,7 @@ vsup   vdd 0 {vdd}
 iref   0 ibias 2u
 rref   ibias 0 100meg
 ven    en 0 {vdd}
+vwide  wide 0 {@WIDE@*vdd}
 """
 
 # The bias cell's input tap stays on its own node, so R_in carries no DC and
@@ -52,8 +53,22 @@ def fill(text, **values):
     return text
 
 
+def range_mode(text):
+    """1 for the wide-range mode, 0 for the normal one, from the row's wide
+    parameter; a row that does not set it runs the normal mode."""
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise RuntimeError(f"SIGNOFF_WIDE is not a number: {text!r}") from None
+    if value not in (0.0, 1.0):
+        raise RuntimeError(f"SIGNOFF_WIDE must be 0 or 1, not {text}")
+    return int(value)
+
+
 class Corner:
-    """The run's corner, from the environment that signoff sets."""
+    """The run's corner and range mode, from the environment that signoff sets."""
 
     def __init__(self, environment=None):
         environment = os.environ if environment is None else environment
@@ -66,6 +81,7 @@ class Corner:
             raise RuntimeError(f"{missing.args[0]} is not set; run under signoff") from None
         except ValueError:
             raise RuntimeError("SIGNOFF_TEMP is not a number") from None
+        self.wide = range_mode(environment.get("SIGNOFF_WIDE"))
         for path in (self.header, self.netlist):
             if not Path(path).is_file():
                 raise RuntimeError(f"{path} does not exist")
@@ -73,7 +89,7 @@ class Corner:
     def deck(self, title, body, **values):
         opening = fill(OPENING, title=title, header=self.header,
                        netlist=self.netlist, root=spice.ROOT)
-        return opening + fill(body, **values)
+        return opening + fill(body, **{"wide": self.wide, **values})
 
     def run(self, name, title, body, **values):
         return spice.run(self.deck(title, body, **values), self.folder / name, name)
@@ -87,7 +103,7 @@ class Corner:
 # meets S2, which is where M1 carries its tail current at the same source.
 
 REPLICA = BIAS + """\
-xrect  vdd 0 in vo s1 s2 nbias rectifier
+xrect  vdd 0 in vo s1 s2 nbias wide rectifier
 .param gate = 0.5
 .param replica = 1.0
 vin   in 0 {gate}
@@ -132,7 +148,7 @@ print hold_gate replica_gate
 """
 
 TAILS = BIAS + """\
-xrect  vdd 0 0 0 s1 s2 nbias rectifier
+xrect  vdd 0 0 0 s1 s2 nbias wide rectifier
 vs1   s1 0 @LEVEL@
 vs2   s2 0 @LEVEL@
 
@@ -155,7 +171,7 @@ print tail_rectifier_ua tail_replica_ua tail_ratio
 # 0.3 V below VB, where M1 is off.
 
 GATE_SLOPE = BIAS + """\
-xrect  vdd 0 in vo s1 s2 nbias rectifier
+xrect  vdd 0 in vo s1 s2 nbias wide rectifier
 vs1   s1 0 @LEVEL@
 vvo   vo 0 @REPLICA@
 vin   in 0 @GATE@
@@ -228,7 +244,7 @@ print follower_difference_mv
 # in it. R_in then carries DC, which moves VB but not M1, whose source follows
 # its gate at the tail current.
 DUT = SUPPLY + """\
-xdut   vdd 0 en ibias in outp outn peaksense
+xdut   vdd 0 en wide ibias in outp outn peaksense
 .include @ROOT@/benches/loads.sp
 """
 

@@ -7,9 +7,10 @@
 * wherever peaksense is instantiated. This file is also the lvs reference of
 * the macro, with the leaves' netlists beside it.
 
-.subckt peaksense vdd vss en ibias in outp outn
+* wide high halves the replica's width ratio: the wide-range mode
+.subckt peaksense vdd vss en wide ibias in outp outn
 xbias  vdd vss en ibias in vb vdc nbias pbias bias
-xrect  vdd vss in vo s1 s2 nbias rectifier
+xrect  vdd vss in vo s1 s2 nbias wide rectifier
 xota   vdd vss s1 s2 vo pbias quiet ota
 xfol   vdd vss vo vdc outp outn nbias quiet followers
 .ends
