@@ -375,6 +375,9 @@ def assemble(logs, temperature):
 DETECTOR = """\
 .include @ROOT@/benches/harness.sp
 
+* The harness holds wide low; the later .param sets the run's own mode.
+.param wide = @WIDE@
+
 * RF source: 50 ohm behind the 2 pF coupling capacitor
 .param gain = {1.075 + 0.0145*freq/1e9}
 vrf   rf 0 sin(0 {amp*gain} {freq})

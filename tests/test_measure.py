@@ -71,6 +71,24 @@ def test_extremes_without_values_fails():
         figure(run_case("extremes_missing.sp"), "spread")
 
 
+# headroom
+
+def test_headroom_takes_the_least_margin_in_the_window():
+    log = run_case("headroom_orders.sp")
+    assert figure(log, "margin_tails") == pytest.approx(0.1, abs=1e-4)
+    assert figure(log, "margin_pair_stage") == pytest.approx(0.15, abs=1e-4)
+    assert figure(log, "margin_pair_mirror") == pytest.approx(0.2, abs=1e-4)
+    assert figure(log, "headroom_mv") == pytest.approx(100, abs=0.1)
+    assert figure(log, "swapped_mv") == pytest.approx(150, abs=0.1)
+    assert figure(log, "swapped_stage") == pytest.approx(0.2, abs=1e-4)
+    assert figure(log, "stage_mv") == pytest.approx(30, abs=0.1)
+
+
+def test_headroom_without_the_pair_fails():
+    with pytest.raises(FigureError):
+        figure(run_case("headroom_missing.sp"), "headroom_mv")
+
+
 # loop gain
 
 def test_loop_gain_of_a_two_pole_loop():

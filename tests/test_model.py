@@ -9,7 +9,7 @@ import pytest
 from figures import ROOT
 from model import law, noise
 from model.bench import agreement_pct, terms
-from model.blocks import Corner, assemble, fill, output_swing
+from model.blocks import Corner, assemble, fill, output_swing, range_mode
 from model.spice import FigureError
 from model.sweep import ONE_DB_PCT, dynamic_range, misses, point, worst
 
@@ -194,6 +194,15 @@ def test_deck_template_must_be_filled():
     assert fill("vin in 0 @GATE@", gate=0.5) == "vin in 0 0.5"
     with pytest.raises(ValueError):
         fill("vin in 0 @GATE@ @LEVEL@", gate=0.5)
+
+
+def test_range_mode_from_the_row():
+    assert range_mode(None) == 0
+    assert range_mode("0") == 0
+    assert range_mode("1.0") == 1
+    for text in ("0.5", "2", "high", ""):
+        with pytest.raises(RuntimeError):
+            range_mode(text)
 
 
 def test_corner_needs_signoff():
