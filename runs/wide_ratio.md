@@ -4,8 +4,7 @@ The wide mode's ratio was checked with the model's own fits before the
 rectifier was redrawn: the model_sweep bench, fitted with wide high, at tt,
 slow and fast, on the leaves' schematics (the rectifier's layout did not yet
 hold the switched fingers), with M2 of four fingers of 5/0.5 um beside M1's
-twenty, W1/W2 = 5. Commands, at commit a46bd98 with the model decks' mode
-parameter added (uncommitted then, committed next):
+twenty, W1/W2 = 5. Commands, at commit a46bd98:
 
     signoff sim runs/model_sweep.toml model_sweep --corner CORNER --schematic \
         --at amp=0.4 --at freq=2.4e9 --at wide=1
