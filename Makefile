@@ -74,14 +74,18 @@ crossings: netlist layout
 	sh runs/crossings.sh
 
 # ------------------------------------------------------------------------------
-# offset mismatch, 200 fixed-seed samples at tt, outside CI
+# offset mismatch, 200 fixed-seed samples at tt in each mode, outside CI
 # ------------------------------------------------------------------------------
 # The run writes runs/mismatch.md. Its status is ignored, so that a missed row
 # is still recorded, and the record fails unless all 200 samples printed.
 
 mismatch: packages netlist layout
-	-signoff sim signoff/peaksense.toml offset --corner tt --samples 200 > build/mismatch.log 2>&1
-	grep "^row offset_sigma" build/mismatch.log
+	@mkdir -p build/mismatch
+	-signoff sim signoff/peaksense.toml offset --corner tt --samples 200 \
+	  --out build/mismatch/normal > build/mismatch/normal.log 2>&1
+	-signoff sim signoff/peaksense.toml offset --corner tt --samples 200 --at wide=1 \
+	  --out build/mismatch/wide > build/mismatch/wide.log 2>&1
+	grep "^row offset_sigma" build/mismatch/normal.log
 	python3 -m model.mismatch --record
 
 # ------------------------------------------------------------------------------

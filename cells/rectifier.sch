@@ -39,7 +39,7 @@ C {lab_pin.sym} 520 -230 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 480 -200 0 0 {name=l12 lab=vo}
 C {lab_pin.sym} 520 -170 0 0 {name=l13 lab=s2}
 C {lab_pin.sym} 520 -200 0 0 {name=l14 lab=vss}
-T {2 fingers of 5/0.5: W1/W2 = 10 in the normal mode, IC about 0.15 at 1.5 uA} 560 -240 0 0 0.2 0.2 {}
+T {2 fingers of 5/0.5: IC about 0.15 at 1.5 uA} 560 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MT2 L=3 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -90 0 0 {name=l15 lab=s2}
 C {lab_pin.sym} 480 -60 0 0 {name=l16 lab=nbias}
