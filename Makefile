@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LEAF_GDS := $(CELLS:%=build/layout/%.gds)
-LAYOUTS  := $(LEAF_GDS) build/layout/peaksense.gds build/layout/peaksense.lef
+POCKET   := build/layout/followers_pocket.sp
+LAYOUTS  := $(LEAF_GDS) $(POCKET) build/layout/peaksense.gds build/layout/peaksense.lef
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all packages netlist layout sim crossings mismatch model-sweep datasheet check tests clean
@@ -46,7 +47,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@rm -f $@ build/layout/$*.mag build/layout/$*.lef
+	@rm -f $@ build/layout/$*.mag build/layout/$*.lef $(WRITTEN_BESIDE)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../$< < /dev/null > $*.log 2>&1
 	@! grep -q '^Error' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
@@ -58,6 +59,13 @@ build/layout/peaksense.gds: $(LEAF_GDS)
 
 build/layout/peaksense.lef: build/layout/peaksense.gds
 	@test -s $@ || { echo "no LEF written by layout/peaksense.tcl"; exit 1; }
+
+# The followers script also writes the pockets' deep n-well area and perimeter
+# for benches/psrr.sp.
+build/layout/followers.gds: WRITTEN_BESIDE := $(POCKET)
+
+$(POCKET): build/layout/followers.gds
+	@test -s $@ || { echo "no pocket include written by layout/followers.tcl"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # main simulation: 400 mV at 2.4 GHz, typical corner

@@ -15,9 +15,14 @@ vfr   ripple_freq 0 {fripple}
 * Each follower sits in its own p-well and deep n-well, both tied to its
 * output, so the only well junction left is the deep n-well's to the
 * substrate. The extraction holds it as a fixed capacitance, so the kit's
-* diode is added at the drawn area and perimeter.
-xjp   0 outp sky130_fd_pr__model__parasitic__diode_ps2dn area=332.9 perim=74.8
-xjn   0 outn sky130_fd_pr__model__parasitic__diode_ps2dn area=332.9 perim=74.8
+* diode is added at the drawn area and perimeter, which the followers layout
+* script writes. The sizes are parameters with no default, to avoid the
+* diode's own 1 um2 and 1 um when the include is missing.
+.include build/layout/followers_pocket.sp
+xjp   0 outp sky130_fd_pr__model__parasitic__diode_ps2dn
++ area={pocket_area_outp} perim={pocket_perimeter_outp}
+xjn   0 outn sky130_fd_pr__model__parasitic__diode_ps2dn
++ area={pocket_area_outn} perim={pocket_perimeter_outn}
 
 * RF source: 400 mV at 100 MHz, 50 ohm behind the 2 pF coupling capacitor
 .param gain = 1.09
