@@ -4,7 +4,7 @@
 import pytest
 
 from figures import ROOT
-from model.integrate import IntegrationError, pin_lengths, read_log, supply_ports
+from integrate.bench import IntegrationError, pin_lengths, read_log, supply_ports
 
 CASES = ROOT / "tests/cases"
 
@@ -54,7 +54,7 @@ def test_garbled_line_fails():
     ("[INFO PSM-0040] All shapes on net VPWR are connected.\n", ""),
     ("[INFO PDN-0001] Inserting grid: core", "[INFO PDN-0001 Inserting grid: core"),
     ("[INFO PDN-0001] Inserting grid: core", "[WARNING PDN-0232] Inserting grid: core"),
-    ("[INFO PDN-0001] Inserting grid: core", "Error: integrate.tcl, 40 PDN-0006"),
+    ("[INFO PDN-0001] Inserting grid: core", "Error: power_grid.tcl, 40 PDN-0006"),
     ("[WARNING PSM-0038] Unconnected shape on net VGND at (60.000um, 71.730um)",
      "[WARNING PSM-0038] Unconnected shape on net VPWR at (60.000um, 71.730um)"),
 ])

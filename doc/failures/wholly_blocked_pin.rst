@@ -9,7 +9,7 @@ Integration bench stopped on a wholly blocked pin
 the integration bench's first cut printed no figure. pdngen stopped with
 "[ERROR PDN-0006] vss on met1 is blocked by obstructions on met2, met4 for
 detector", and the bench, which fails on any OpenROAD error but PSM-0069,
-exited non-zero (python3 -m model.integrate on the patched copy's LEF,
+exited non-zero (python3 -m integrate.bench on the patched copy's LEF,
 during this work). signoff would then score the row as an error, which does
 not count as the fault caught.
 

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
-# integrate.tcl  macro LEF read into a power grid
+# power_grid.tcl  macro LEF read into a power grid
 # ------------------------------------------------------------------------------
-# Run by model/integrate.py in its run folder, which holds top.v.
+# Run by integrate/bench.py in its run folder, which holds top.v.
 
 set kit    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set cell   $::env(INTEGRATE_CELL)
@@ -74,7 +74,7 @@ if {[catch {pdngen} message]} {
 # ------------------------------------------------------------------------------
 # check_power_grid raises PSM-0069 on a net with unconnected shapes, which
 # would end the run before the other net is checked. Each check is caught and
-# its outcome printed for model/integrate.py to read.
+# its outcome printed for integrate/bench.py to read.
 
 foreach net {VPWR VGND} {
     puts "integrate: check $net"

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# integrate.py  command bench: supply pins a power grid cannot reach
+# bench.py  command bench: supply pins a power grid cannot reach
 # ------------------------------------------------------------------------------
 """Reads the macro's LEF into OpenROAD as an integrator would, builds a power
 grid over it and counts the supply pins that the grid cannot reach."""
@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-SCRIPT = Path(__file__).with_name("integrate.tcl")
+SCRIPT = Path(__file__).with_name("power_grid.tcl")
 LEF = "build/layout/peaksense.lef"
 CELL = "peaksense"
 INSTANCE = "detector"
@@ -18,7 +18,7 @@ NETS = ("VPWR", "VGND")
 POWER_PORT = "vdd"
 GROUND_PORT = "vss"
 
-# largest macro that integrate.tcl's floorplan holds at its placement, in um
+# largest macro that power_grid.tcl's floorplan holds at its placement, in um
 ROOM = (240.0, 190.0)
 
 TOP = """\
@@ -171,7 +171,7 @@ KNOWN = {
 
 
 def read_log(log, instance=INSTANCE, nets=NETS):
-    """Unconnected and blocked counts of an integrate.tcl log, with the lines
+    """Unconnected and blocked counts of a power_grid.tcl log, with the lines
     counted."""
     unconnected = []
     blocked = []
@@ -280,7 +280,7 @@ def read_log(log, instance=INSTANCE, nets=NETS):
 # ------------------------------------------------------------------------------
 
 def integrate(lef, cell, power, ground, folder):
-    """Run integrate.tcl on the LEF in folder and read its log."""
+    """Run power_grid.tcl on the LEF in folder and read its log."""
     if "PDK_ROOT" not in os.environ:
         raise IntegrationError("PDK_ROOT is not set")
     folder = Path(folder)

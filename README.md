@@ -396,7 +396,7 @@ whole strap, with the obstruction cut round it. The vdd strap sits in a
 column of its own, 3 um wider than the cells' row, to keep it 8.7 um from
 OUTN's wire.
 
-The integration bench (`python3 -m model.integrate`, bench integrate of
+The integration bench (`python3 -m integrate.bench`, bench integrate of
 signoff/macro.toml) reads the kit's technology LEF, sky130_fd_sc_hd's LEF and
 the macro's LEF into OpenROAD, places the macro on a 320 by 280 um die under
 metal4 and metal5 core straps with a macro grid, and runs check_power_grid on
@@ -408,7 +408,7 @@ stops pdngen, so the bench then rebuilds the grid without the macro grid and
 counts what stays unconnected. Any other OpenROAD error, a log line it cannot
 read, a missing LEF or a missing supply port fails the bench. The table
 below gives its figures, read from the macro's LEF (layout), on the old
-metal1 pins (`python3 -m model.integrate` on the LEF built at commit
+metal1 pins (`python3 -m integrate.bench` on the LEF built at commit
 13c273c), on the straps (signoff run signoff/macro.toml at commit 8404729)
 and with the planted fault (that run's fault check, and the same command on
 the patched copy's LEF for the pin lengths).
@@ -471,4 +471,5 @@ make datasheet    # curves of doc/datasheet.rst, remade from the runs they name
 | runs/       | configurations and scripts for the corner crossings, the model sweep, the mismatch run and the 200 mV attempts, run outside CI, and their records |
 | tests/      | netlist test, measurement and model tests with known answers (inputs in tests/cases/), planted faults |
 | model/      | Python model of the rectifier law, its block fits, noise estimate and sweep |
+| integrate/  | integration bench: the macro's LEF under an OpenROAD power grid |
 | doc/        | datasheet and its curves, operating point, design review record, design failures |
