@@ -53,6 +53,8 @@ build/layout/%.gds: layout/%.tcl
 	@! grep -q '^Error' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $<"; exit 1; }
 
+build/layout/bias.gds build/layout/ota.gds: layout/common.tcl
+
 # The macro reads its leaves' GDS files, so it is redrawn whenever a leaf is,
 # and never before them. Its script writes the LEF abstract too.
 build/layout/peaksense.gds: $(LEAF_GDS)

@@ -7,25 +7,9 @@ file delete -force ota.mag
 drc off
 load ota
 
-proc um {value} {
-    format %.3fum $value
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {layer x y {size 0.32}} {
-    set r [expr {$size / 2.0}]
-    rect $layer [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}]
-}
-
-# Centre of source/drain column k of a device at x, counted from the left.
-# Column k + 0.5 is the centre of finger k.
-proc column {x nf l k} {
-    expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}
-}
+# Magic runs from build/layout, so the shared procedures are found beside
+# this script rather than in the working folder.
+source [file join [file dirname [info script]] common.tcl]
 
 # Sources (even columns) dropped to a rail from y1 to y2, drains (odd columns)
 # onto the metal2 track.
@@ -38,18 +22,6 @@ proc fingers {x nf l y1 y2 track} {
             via via1 [column $x $nf $l $k] $track
         }
     }
-}
-
-# A kit device with the centre of its diffusion at x y. A gate contact row on
-# one side only moves the diffusion off the cell's origin, by 0.18 um on a pfet
-# and 0.155 um on an nfet, so the origin is moved back by as much.
-proc device {name type x y args} {
-    set options [dict merge {topc 1 botc 1} $args]
-    set offset [expr {[string match p* $type] ? 0.18 : 0.155}]
-    set y [expr {$y + $offset * ([dict get $options topc] - [dict get $options botc])}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
 }
 
 # tap row under a metal1 rail

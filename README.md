@@ -464,7 +464,7 @@ make datasheet    # curves of doc/datasheet.rst, remade from the runs they name
 | Path        | Contents                                                  |
 |-------------|-----------------------------------------------------------|
 | cells/      | leaf schematics: bias, rectifier, ota, followers           |
-| layout/     | Magic Tcl scripts of the four leaves and the macro         |
+| layout/     | Magic Tcl scripts of the four leaves and the macro, and the procedures the bias and OTA scripts share |
 | spice/      | hand-written top level, the macro's lvs reference          |
 | benches/    | ngspice testbenches, one per figure group, and their shared measurements in benches/measure/ |
 | signoff/    | sign-off configurations (detector, macro, each leaf), locked limits copy, pending list |
