@@ -79,7 +79,7 @@ def test_silent_macro_resistor_is_found():
 
 def test_deck_instantiates_the_macro():
     deck = fill(noise.NOISE, gate=0.91, root=ROOT, low="1000", high="1e+08",
-                points=noise.POINTS, spots="")
+                points=noise.POINTS, spots="", wide=0)
     instances = re.findall(r"^(x\w+)\s.*\s(\w+)\s*$", deck, re.MULTILINE)
     assert (noise.INSTANCE, noise.CELL) in instances
     assert not {name for name, _ in instances} & {"xbias", "xrect", "xota", "xfol"}
