@@ -11,7 +11,7 @@ POCKET   := build/layout/followers_pocket.sp
 LAYOUTS  := $(LEAF_GDS) $(POCKET) build/layout/peaksense.gds build/layout/peaksense.lef
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlist layout sim crossings mismatch model-sweep datasheet check tests clean
+.PHONY: all packages netlist layout sim crossings crossings-wide mismatch model-sweep datasheet check tests clean
 
 all: netlist layout
 
@@ -82,6 +82,10 @@ sim: netlist layout
 
 crossings: netlist layout
 	sh runs/crossings.sh
+
+# the wide mode's rows and psrr, recorded in runs/crossings_wide.md
+crossings-wide: packages netlist layout
+	sh runs/crossings.sh --wide
 
 # ------------------------------------------------------------------------------
 # offset mismatch, 200 fixed-seed samples at tt in each mode, outside CI
