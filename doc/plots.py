@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import csv
+import functools
 import json
 import math
 import os
@@ -31,6 +32,8 @@ LOOP   = ["loop",   "--corner", "tt", "--at", "amp=0.4"]
 
 NETLIST = "extracted macro"
 
+SWEEP_COLUMNS     = ["corner", "amp_mv", "source", "error_pct"]
+SWEEP_MODES       = ["normal", "wide"]
 SWEEP_CORNERS     = ["tt", "slow", "fast"]
 SWEEP_TRANSISTORS = [50, 100, 150, 200, 300, 400, 500, 600]
 SWEEP_PIN_SPREAD  = 0.05
@@ -41,6 +44,11 @@ SPEC_ERROR        = 5.0
 DRIFT_TEMPS       = [-40.0, 27.0, 85.0]
 SETTLE_SHOWN      = 2.5e-6
 MAX_PNG_BYTES     = 150_000
+
+# caption font in points, its inset and its gap below the plot in inches
+CAPTION_SIZE      = 6.5
+CAPTION_INSET     = 0.08
+CAPTION_GAP       = 0.06
 
 # layers drawn in the layout plots, with their legend names
 LAYERS = [
@@ -57,6 +65,8 @@ LAYERS = [
     ((71, 20), "met4"),
 ]
 RENDER_WIDTH = 1600
+LEAVES       = ["rectifier", "ota", "bias", "followers"]
+MACRO        = "peaksense"
 
 
 # ------------------------------------------------------------------------------
@@ -118,6 +128,9 @@ import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.patches import Patch  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from model.spice import revision  # noqa: E402
+
 COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7})
 
@@ -134,9 +147,15 @@ class Run:
                         "--out", shown(self.out)]
         self.figures = {}
         self.where = ""
+        self.state = ""
+
+    def named(self):
+        """The command as a reader would type it, and the checkout it ran on."""
+        return " ".join(self.command[:-2]) + f" at {self.state}"
 
     def start(self):
         print("run  " + " ".join(self.command), flush=True)
+        self.state = checkout()
         began = time.monotonic()
         result = subprocess.run(self.command, cwd=ROOT, capture_output=True, text=True)
         self.seconds = time.monotonic() - began
@@ -273,8 +292,57 @@ def shown(path):
     return os.path.relpath(path, ROOT)
 
 
+# The checkout is read once, before the first figure is written, because a
+# rewritten figure would otherwise mark every later one as uncommitted.
+@functools.cache
+def checkout():
+    return revision()
+
+
+def inside(figure, artist):
+    box = artist.get_window_extent(figure.canvas.get_renderer())
+    edge = figure.bbox
+    return edge.x0 <= box.x0 and box.x1 <= edge.x1 and edge.y0 <= box.y0 and box.y1 <= edge.y1
+
+
+def grow(figure, extra):
+    """Add extra inches below the plot, leaving every axes where it was on the page."""
+    width, height = figure.get_size_inches()
+    boxes = [(axes, axes.get_position(original=True)) for axes in figure.axes]
+    figure.set_size_inches(width, height + extra, forward=False)
+    scale = height / (height + extra)
+    for axes, box in boxes:
+        axes.set_position([box.x0, box.y0 * scale + (1 - scale), box.width, box.height * scale],
+                          which="both")
+
+
 def caption(figure, text):
-    figure.text(0.01, 0.015, textwrap.fill(text, 105), fontsize=6.5, color="0.3", ha="left", va="bottom")
+    """Set text under the plot, wrapped to the figure's width, and return it."""
+    if not text.strip():
+        raise ValueError("empty caption")
+    inset = CAPTION_INSET * figure.dpi
+    room = figure.bbox.width - 2 * inset
+    label = figure.text(0, 0, text, fontsize=CAPTION_SIZE, color="0.3", ha="left", va="bottom")
+
+    # a first guess from the text's width on one line, narrowed until it fits
+    renderer = figure.canvas.get_renderer()
+    columns = max(1, int(len(text) * room / label.get_window_extent(renderer).width))
+    while True:
+        label.set_text(textwrap.fill(text, columns))
+        if label.get_window_extent(renderer).width <= room or columns == 1:
+            break
+        columns -= 1
+
+    # make room below the lowest tick label, axis label or legend
+    top = inset + label.get_window_extent(renderer).height + CAPTION_GAP * figure.dpi
+    lowest = min(axes.get_tightbbox(renderer).y0 for axes in figure.axes) if figure.axes else top
+    if lowest < top:
+        grow(figure, (top - lowest) / figure.dpi)
+    label.set_position((inset / figure.bbox.width, inset / figure.bbox.height))
+
+    if not inside(figure, label):
+        raise RuntimeError(f"caption does not fit a {figure.get_size_inches()[0]:g} inch figure: {text}")
+    return label
 
 
 def save(figure, name, source):
@@ -292,41 +360,65 @@ def save(figure, name, source):
 # ------------------------------------------------------------------------------
 
 def read_sweep(path):
+    """Curves of the sweep as {(mode, corner, source): (amps, errors)}."""
     if not path.is_file():
         raise FileNotFoundError(f"no {path}")
     with path.open(newline="") as handle:
         # the generator's note heads the file
         reader = csv.DictReader(line for line in handle if not line.startswith("#"))
-        if reader.fieldnames != ["corner", "amp_mv", "source", "error_pct"]:
-            raise RuntimeError(f"{path}: header {reader.fieldnames}")
+        names = reader.fieldnames or []
+        if sorted(names) not in (sorted(SWEEP_COLUMNS), sorted(SWEEP_COLUMNS + ["mode"])):
+            raise RuntimeError(f"{path}: header {names}")
         rows = list(reader)
 
     curves = {}
     for number, row in enumerate(rows, start=2):
+        mode = row.get("mode") or "normal"
+        if mode not in SWEEP_MODES:
+            raise RuntimeError(f"{path}:{number}: mode {mode!r}")
         if row["source"] not in ("model", "transistors", "model_at_pin"):
             raise RuntimeError(f"{path}:{number}: source {row['source']!r}")
-        amp, error = float(row["amp_mv"]), float(row["error_pct"])
+        try:
+            amp, error = float(row["amp_mv"]), float(row["error_pct"])
+        except (TypeError, ValueError):
+            raise RuntimeError(f"{path}:{number}: unreadable value") from None
         if not (math.isfinite(amp) and math.isfinite(error)):
             raise RuntimeError(f"{path}:{number}: value that is not finite")
-        curves.setdefault((row["corner"], row["source"]), []).append((amp, error))
+        curves.setdefault((mode, row["corner"], row["source"]), []).append((amp, error))
 
-    for corner in SWEEP_CORNERS:
-        model = curves.get((corner, "model"), [])
-        amps = sorted(amp for amp, _ in model)
-        if len(amps) < 10 or amps[0] > SWEEP_MODEL_SPAN[0] or amps[-1] < SWEEP_MODEL_SPAN[1]:
-            raise RuntimeError(f"{path}: model rows at {corner} do not span "
-                               f"{SWEEP_MODEL_SPAN[0]} to {SWEEP_MODEL_SPAN[1]} mV")
-        # transistor points sit at the pin's amplitude, a little off the row's
-        points = sorted(amp for amp, _ in curves.get((corner, "transistors"), []))
-        near = len(points) == len(SWEEP_TRANSISTORS) and all(
-            abs(amp / row - 1) <= SWEEP_PIN_SPREAD for amp, row in zip(points, SWEEP_TRANSISTORS))
-        if not near:
-            raise RuntimeError(f"{path}: transistor rows at {corner} are at {points}, "
-                               f"expected near {SWEEP_TRANSISTORS}")
-    others = sorted({corner for corner, _ in curves} - set(SWEEP_CORNERS))
+    modes = [mode for mode in SWEEP_MODES if any(key[0] == mode for key in curves)]
+    if "normal" not in modes:
+        raise RuntimeError(f"{path}: no rows in the normal mode")
+    for mode in modes:
+        for corner in SWEEP_CORNERS:
+            model = curves.get((mode, corner, "model"), [])
+            amps = sorted(amp for amp, _ in model)
+            if len(amps) < 10 or amps[0] > SWEEP_MODEL_SPAN[0] or amps[-1] < SWEEP_MODEL_SPAN[1]:
+                raise RuntimeError(f"{path}: {mode} model rows at {corner} do not span "
+                                   f"{SWEEP_MODEL_SPAN[0]} to {SWEEP_MODEL_SPAN[1]} mV")
+
+            # transistor points sit at the pin's amplitude, a little off the row's
+            points = sorted(amp for amp, _ in curves.get((mode, corner, "transistors"), []))
+            near = len(points) == len(SWEEP_TRANSISTORS) and all(
+                abs(amp / row - 1) <= SWEEP_PIN_SPREAD for amp, row in zip(points, SWEEP_TRANSISTORS))
+            if not near:
+                raise RuntimeError(f"{path}: {mode} transistor rows at {corner} are at {points}, "
+                                   f"expected near {SWEEP_TRANSISTORS}")
+
+    others = sorted({corner for _, corner, _ in curves} - set(SWEEP_CORNERS))
     if others:
         print(f"     {path.name}: corners {', '.join(others)} not plotted")
     return {key: np.array(sorted(values)).T for key, values in curves.items()}
+
+
+def sweep_note(path):
+    """The command and checkout that the generator's note names."""
+    with path.open() as handle:
+        first = handle.readline()
+    found = re.match(r"# generated by (.+?) at (commit \w+(?:, with uncommitted changes)?);", first)
+    if not found:
+        raise RuntimeError(f"{path}: first line names no generator and commit: {first.strip()!r}")
+    return found.group(1), found.group(2)
 
 
 def sweep_record(path):
@@ -342,21 +434,31 @@ def sweep_record(path):
     return f"{relative} at commit {commit}"
 
 
+MODE_STYLE = {
+    "normal": {"ls": "-",  "marker": "o"},
+    "wide":   {"ls": "--", "marker": "s"},
+}
+
+
 def plot_error_vs_amplitude(path):
     curves = read_sweep(path)
+    maker, state = sweep_note(path)
+    modes = [mode for mode in SWEEP_MODES if any(key[0] == mode for key in curves)]
     lowest = min(errors.min() for _, errors in curves.values())
     highest = max(errors.max() for _, errors in curves.values())
+
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.fill_between(SPEC_SPAN, -SPEC_ERROR, SPEC_ERROR, color="0.85", lw=0)
+    axes.axhspan(*ONE_DB, color="0.94", lw=0)
+    axes.fill_between(SPEC_SPAN, -SPEC_ERROR, SPEC_ERROR, color="0.82", lw=0)
     axes.axhline(0, color="0.5", lw=0.6)
-    for level in ONE_DB:
-        axes.axhline(level, color="0.5", lw=0.6, ls="--")
-    for corner in SWEEP_CORNERS:
-        color = COLORS[corner]
-        amp, error = curves[(corner, "model")]
-        axes.plot(amp, error, color=color, lw=1.2)
-        amp, error = curves[(corner, "transistors")]
-        axes.plot(amp, error, "o", color=color, ms=4, mfc="white", mew=1.2)
+    for mode in modes:
+        style = MODE_STYLE[mode]
+        for corner in SWEEP_CORNERS:
+            color = COLORS[corner]
+            amp, error = curves[(mode, corner, "model")]
+            axes.plot(amp, error, color=color, lw=1.2, ls=style["ls"])
+            amp, error = curves[(mode, corner, "transistors")]
+            axes.plot(amp, error, style["marker"], color=color, ms=4, mfc="white", mew=1.2)
 
     # linear within the specification's band, logarithmic beyond, so that the
     # model's large error at small amplitudes stays on the plot
@@ -374,15 +476,24 @@ def plot_error_vs_amplitude(path):
     handles = [Line2D([], [], color=COLORS[corner], lw=1.2, label=corner) for corner in SWEEP_CORNERS]
     handles += [Line2D([], [], color="0.3", lw=1.2, label="model"),
                 Line2D([], [], color="0.3", marker="o", ls="", ms=4, mfc="white", mew=1.2,
-                       label="transistors"),
-                Patch(facecolor="0.85", label=f"specification, ±{SPEC_ERROR:g}%"),
-                Line2D([], [], color="0.5", lw=0.6, ls="--", label="1 dB")]
+                       label="transistors")]
+    if "wide" in modes:
+        handles += [Line2D([], [], color="0.3", lw=1.2, ls="--", marker="s", ms=4, mfc="white",
+                           mew=1.2, label="wide mode")]
+    handles += [Patch(facecolor="0.82", label=f"specification, ±{SPEC_ERROR:g}%"),
+                Patch(facecolor="0.94", label="within 1 dB")]
     axes.legend(handles=handles, ncol=2, loc="upper right", frameon=False)
-    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.24)
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.15)
+
+    if modes == ["normal"]:
+        shown_modes = "Normal mode only, as the sweep holds no wide-mode rows."
+    else:
+        shown_modes = "Solid lines and circles: normal mode. Dashed lines and squares: wide mode."
     caption(figure, f"Lines: model. Points: transistors at the pin's amplitude, on the netlists "
-                    f"that the sweep's record names. Dashed: 1 dB. Error scale linear to ±15%, "
-                    f"logarithmic beyond. From {shown(path)}.")
+                    f"that the sweep's record names. {shown_modes} Error scale linear to ±15%, "
+                    f"logarithmic beyond. From {shown(path)}, made by {maker} at {state}.")
     save(figure, "error_vs_amplitude.png", sweep_record(path))
+
 
 
 # ------------------------------------------------------------------------------
@@ -427,8 +538,8 @@ def plot_drift():
     margin = max(1.0, 0.25 * spread)
     axes.set_ylim(detected.min() - margin, detected.max() + margin)
     axes.grid(True, lw=0.4, alpha=0.5)
-    figure.subplots_adjust(left=0.13, right=0.97, top=0.91, bottom=0.24)
-    caption(figure, f"Drift bench, {conditions(run.where)}, {NETLIST}.")
+    figure.subplots_adjust(left=0.13, right=0.97, top=0.91, bottom=0.15)
+    caption(figure, f"Drift bench, {conditions(run.where)}, {NETLIST}. From {run.named()}.")
     save(figure, "drift.png", f"{' '.join(run.command)}, {shown(run.folder)}/run.log")
 
 
@@ -465,9 +576,10 @@ def plot_settle():
     axes.set_ylabel("OUTP − OUTN (mV)")
     axes.set_title("6 dB rise and fall at a 100 MHz carrier")
     axes.grid(True, lw=0.4, alpha=0.5)
-    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.24)
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.15)
     caption(figure, f"Settle bench, {conditions(run.where)} carrier, {NETLIST}. Grey bands: final value "
-                    f"±1%. First {SETTLE_SHOWN * 1e6:g} µs of {times[-1] * 1e6:.1f} µs shown.")
+                    f"±1%. First {SETTLE_SHOWN * 1e6:g} µs of {times[-1] * 1e6:.1f} µs shown. "
+                    f"From {run.named()}, waveform from its deck rerun with wrdata.")
     save(figure, "settle.png", f"{' '.join(run.command)}, rerun {shown(BUILD)}/settle_wave.sp")
 
 
@@ -496,8 +608,9 @@ def plot_loop_gain():
     for axes in (upper, lower):
         axes.axvline(unity, color="0.3", lw=0.6, ls="--")
         axes.grid(True, which="major", lw=0.4, alpha=0.5)
-    figure.subplots_adjust(left=0.13, right=0.97, top=0.91, bottom=0.24, hspace=0.12)
-    caption(figure, f"Loop bench, {conditions(run.where)}, {NETLIST}.")
+    figure.subplots_adjust(left=0.13, right=0.97, top=0.91, bottom=0.15, hspace=0.12)
+    caption(figure, f"Loop bench, {conditions(run.where)}, {NETLIST}. From {run.named()}, "
+                    f"curves from its deck rerun with wrdata.")
     save(figure, "loop_gain.png", f"{' '.join(run.command)}, rerun {shown(BUILD)}/loop_gain.sp")
 
 
@@ -510,8 +623,15 @@ def plot_layout(cell):
     script = ROOT / "layout" / f"{cell}.tcl"
     if not gds.is_file():
         raise FileNotFoundError(f"no {gds}; make layout builds it")
-    if gds.stat().st_mtime < script.stat().st_mtime:
-        raise RuntimeError(f"{gds} is older than {script}; make layout rebuilds it")
+
+    # the macro reads its leaves' GDS, so it must be newer than those too
+    sources = [script]
+    if cell == MACRO:
+        sources += [ROOT / "build" / "layout" / f"{leaf}.gds" for leaf in LEAVES]
+    for source in sources:
+        if gds.stat().st_mtime < source.stat().st_mtime:
+            raise RuntimeError(f"{gds} is older than {source}; make layout rebuilds it")
+    state = checkout()
 
     if not LYP.is_file():
         raise FileNotFoundError(f"no {LYP}")
@@ -543,7 +663,7 @@ def plot_layout(cell):
         axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1.0), frameon=False,
                     handlelength=1.2)
         figure.subplots_adjust(left=0.08, right=0.8, top=0.92, bottom=0.24)
-    caption(figure, f"Drawn {cell}, {shown(gds)} from {shown(script)} (make layout), "
+    caption(figure, f"Drawn {cell}, {shown(gds)} from {shown(script)} by make layout at {state}, "
                     f"in the kit's KLayout layer colors.")
     save(figure, f"layout_{cell}.png", shown(gds))
 
@@ -569,6 +689,7 @@ def main(names):
     unknown = [name for name in names if name not in PLOTS]
     if unknown:
         raise SystemExit(f"no figure named {', '.join(unknown)}; figures: {', '.join(PLOTS)}")
+    checkout()
     BUILD.mkdir(parents=True, exist_ok=True)
     FIGURES.mkdir(parents=True, exist_ok=True)
     for name in names or PLOTS:
