@@ -59,6 +59,8 @@ Port   Direction  Function
 vdd    supply     1.62 to 1.98 V
 vss    supply     ground
 en     input      enable, 1.8 V CMOS; low turns every branch off
+wide   input      range select, 1.8 V CMOS like en; high selects the wide
+                  range
 ibias  input      2 uA reference current into the pin
 in     input      RF input, 100 MHz to 5 GHz; AC-coupled, or DC-coupled
                   within 50 mV of VB
@@ -83,6 +85,9 @@ ibias  metal2  top    x 22.2 to 22.8
 outp   metal2  top    x 136.7 to 137.3
 outn   metal2  top    x 182.0 to 182.6
 =====  ======  =====  ==============================
+
+The wide pin's position will be given here once the macro's layout carries
+it.
 
 3. Operating conditions
 =======================
@@ -302,6 +307,83 @@ passes signoff's lef check. The cells occupy 2,580 um² (rectifier), 2,712 um²
 134.0 um (26,036 um²) in its LEF abstract, and 26,048 um² by signoff's
 figure, which includes the implant's margin round its substrate taps.
 
+4.1 Rows at each corner
+-----------------------
+
+The table below gives the project's own rows of the detector at each corner,
+from the same release run at commit df846e0. supply_rejection gives 1 MHz,
+then 5 MHz, and model_range 200 mV, then 600 mV.
+
+=================  ==============  =============  ==============  =============  ================
+Row                Limit           tt             slow            fast           ff_passives_high
+=================  ==============  =============  ==============  =============  ================
+detect_dc_coupled  -5 to 5 %       -3.26 to 0.83  -3.72 to -0.74  -2.84 to 2.46  -2.23 to 3.11
+ota_gain           at least 54 dB  82.8           83.4            80.8           80.8
+headroom           at least 50 mV  81.1           72.3            90.0           90.0
+supply_rejection   at least 40 dB  50.5, 52.7     49.3, 49.3      50.9, 50.0     49.8, 55.2
+model_range        -1 to 1 %       0.00, 0.23
+tail_ratio         0.95 to 1.05    1.000          1.000           1.000          1.000
+=================  ==============  =============  ==============  =============  ================
+
+The psrr bench puts 20 mV at 1 or 5 MHz on vdd through the harness's 1 ohm,
+with a 400 mV tone at 100 MHz on the input. It reads the ripple's component
+in OUTP - OUTN over the whole periods from 1 to 3 us, after the loop has
+settled. The bench adds the kit's junction diode of each follower's deep
+n-well pocket, which the extraction holds only as a fixed capacitance.
+
+tail_ratio is the model's fit of the replica's tail over the rectifier's. A
+replica tail of twice the width reads 2.00 and moves the model's own error at
+400 mV from -0.52% to +7.15% (signoff sim of the model_fits bench at tt,
+commit 952fd56, without and with tests/faults/replica_tail_doubled.patch).
+
+4.2 Drawn cells
+---------------
+
+Every drawn cell and the macro have configurations of their own, each signed
+off at tt, slow and fast on its own extraction with drc, lvs and pex, and the
+macro with its LEF abstract too. The table below gives their rows, from
+``signoff run`` of each configuration at commit a416487, and of
+signoff/macro.toml at commit 8404729, with the metal4 supply straps.
+
+======================  ================  ===============  ============  =============  =============
+Configuration           Row               Limit            tt            slow           fast
+======================  ================  ===============  ============  =============  =============
+signoff/rectifier.toml  replica_cancel    -5 to 15 % of A  2.73 to 7.89  -0.30 to 2.66  5.73 to 13.01
+signoff/ota.toml        ota_block_gain    at least 54 dB   83.5          83.7           82.3
+signoff/bias.toml       bias_vb           500 to 720 mV    602           671            543
+signoff/bias.toml       bias_tail         1.2 to 1.5 uA    1.35          1.33           1.37
+signoff/followers.toml  gate_source_diff  -10 to 20 mV     5.14          5.70           4.97
+signoff/macro.toml      macro_error       -5 to 5 %        -1.87         -2.74          -0.94
+signoff/macro.toml      supply_reached    0                0
+signoff/macro.toml      supply_unblocked  0                0
+======================  ================  ===============  ============  =============  =============
+
+replica_cancel is the replica gate at balance less VB + A, with the input
+held at the DC level that gives M1 the mean current of a tone of amplitude A.
+It holds n·UT at 35 mV, so it reads above the transient detection error, and
+more so when hot. A replica drawn at M1's width reads -16 to -23%. bias_vb is
+VB with R_in to an open input, and bias_tail the current of one rectifier
+tail from nbias, with the other three tails of the nbias line beside it. In
+one-off runs on an edited copy of the netlist, not kept, MREF at twice its
+width took the tail to 0.56 to 0.65 uA. gate_source_diff is the followers'
+VGS on inp less that on inn, with inp 400 mV above inn. In the same kind of
+run, a follower with its body on vss instead of its source read -32 or
++97 mV at tt. macro_error is the detection error of the macro alone at
+400 mV and 2.4 GHz.
+
+4.3 Crossings
+-------------
+
+detect, settle, loop, function, drift and startup were also run on the
+macro's extraction at seven more crossings of process, supply, temperature
+and passives (``make crossings``, runs/crossings.md, circuit of commit
+a416487). From 300 to 500 mV they read -4.18% to +3.35%, the 6 dB rise
+settles in 235 ns or less, drift is 9.74 mV or less and start-up takes at
+most 5.11 us. Every crossing keeps 71 mV or more of headroom, 69.2 degrees
+or more of phase margin and 66.8 dB or more of OTA gain. The stretch row
+stretch_200mv misses at the three hot crossings at 1.62 V, by up to 14.46% at
+fs_hot.
+
 5. Model
 ========
 
@@ -434,6 +516,40 @@ slow    144 to 600 mV        146 to 610 mV
 fast    196 to 600 mV        196 to 598 mV
 ======  ===================  ==============================
 
+5.4 The 200 mV stretch row
+--------------------------
+
+stretch_200mv stays unmet at fast and ff_passives_high, where a 200 mV tone
+reads 11.8% high. The model sweep on the macro, whose model reads within 0.1%
+of A of the transistors at 200 mV, splits the error there into the
+feedthrough loss, m·UT·ln I0(A(1 - n·k)/(m·UT)) less m·UT·ln I0(A/(m·UT)),
+and the rest, which is mostly the n·UT·ln term that the width ratio cancels
+only near 400 mV. The table below gives the split, worked from the sweep's
+printed fits at 200 mV with model/law.py (runs/model_sweep.md, commit
+df846e0).
+
+======  =====  =====  ======  ===============  ================  =======  ===========
+Corner  n      m      k       Model at 200 mV  Feedthrough loss  Rest     Transistors
+======  =====  =====  ======  ===============  ================  =======  ===========
+tt      1.214  1.563  3.46 %  8.04 %           -3.74 %           11.78 %  8.04 %
+slow    1.211  1.667  2.96 %  4.43 %           -3.27 %           7.69 %   4.48 %
+fast    1.217  1.528  4.02 %  12.04 %          -4.24 %           16.28 %  12.01 %
+======  =====  =====  ======  ===============  ================  =======  ===========
+
+The uncancelled term grows as A falls below the ratio's centre, and it is
+largest hot, where the thermal voltage is largest. Three attempts on the
+rectifier were run on the schematic at the four corners (``sh
+runs/stretch.sh``, runs/stretch_200mv.md, patches in runs/stretch/). A width
+ratio of 9.1 instead of 10 meets the stretch row at every corner (9.3% at
+ff_passives_high), but moves the binding row's 500 mV point at slow from
+-3.46% to -4.31%, which gives up more than half of its margin. Less
+feedthrough, with a doubled hold capacitor and tails or with M1 and M2
+narrowed to 60 and 6 um, raises the 200 mV error by more than the 400 mV
+error (at tt by 2.9 and 1.9% of A, and by 6.5 and 4.0%), to 14.1% and 17.6%
+at ff_passives_high. A ratio recentred on top of either therefore cannot
+bring 200 mV within 10% at a smaller cost at 500 mV than the first attempt,
+and the row stays in signoff/pending with its best figure, 11.83%.
+
 6. Noise
 ========
 
@@ -478,16 +594,20 @@ so the check passes over them. At 300 mV the integrated noise is 0.13% of A.
 7. Typical curves
 =================
 
-The curves are made by ``make datasheet`` (doc/plots.py), which names the run
-behind each one. Figure 1 was made from runs/model_sweep.csv, which ``make
-model-sweep`` made at commit df846e0, and figure 9 at commit cf747f2, both on
-the macro with its metal4 straps. The others were made at commit 2856f8b, on
-the macro before the straps. The curves are at tt unless they say otherwise.
+The curves are made by ``make datasheet`` (doc/plots.py), and the caption in
+each image names the run that made it and its commit. Figures 2 to 4 are
+older. They were made at commit 2856f8b, on the macro before its metal4
+straps, and name no run, because their benches need the macro's extraction,
+which cannot be made until the macro's layout carries the wide pin. The
+layouts of figures 5 to 9 do not carry it yet either. The curves are at tt
+unless they say otherwise.
 
 The detection error against amplitude (figure 1) shows the model alone at
 tt, slow and fast as lines and the whole detector as points, each at the
-amplitude measured at the pin. The dashed lines bound 1 dB. Its scale is
-linear to ±15% and logarithmic beyond.
+amplitude measured at the pin. The light band is the 1 dB range and the
+darker box the specification's ±5% from 300 to 500 mV. Where the sweep holds
+rows of the wide mode, they are drawn dashed with square points beside the
+normal mode. The error scale is linear to ±15% and logarithmic beyond.
 
 .. figure:: figures/error_vs_amplitude.png
 
@@ -534,3 +654,155 @@ tracks between them.
 .. figure:: figures/layout_peaksense.png
 
    Figure 9. Detector macro layout (layout/peaksense.tcl).
+
+8. Layout
+=========
+
+8.1 Cells
+---------
+
+Every cell is drawn from the kit's device generators by its own short Magic
+Tcl script in layout/. Each leaf script places its devices in rows, one
+generator call a finger, and draws the straps, taps and labels. Matching is
+set by the finger order, given in the table below.
+
+=========  ===============================  =================================
+Cell       Devices                          Order (left to right)
+=========  ===============================  =================================
+rectifier  M1, M2 (5/0.5 fingers)           D, 5 M1, M2, 10 M1, M2, 5 M1, D
+rectifier  tails (3/3 fingers)              D, T1, T2, T2, T1, D
+ota        pair (10/2.5 fingers)            D, A, B, B, A, A, B, B, A, D
+ota        load (8/4 fingers)               D, A, B, B, A, D
+bias       MREF, MPREF (4/3 fingers)        D, A, B, B, A, D
+bias       MPDIODE, MVBSRC (4/2 fingers)    D, A, B, B, A, D
+bias       resistors (0.35 x 44.5 um)       D, R_in, RDC1, RDC2, D
+followers  tails (4/3 fingers)              D, A, B, B, A, D
+=========  ===============================  =================================
+
+D is a dummy with every terminal on its own supply, which lvs drops and the
+simulations keep. M2 sits on M1's centroid, so a gradient along the row moves
+both alike. Alternate fingers of the rectifier row are mirrored, so that
+neighbours share a net, which about halves the coupling from S1 to vdd. C1,
+C2, Cc, CNB, CDC1, CDC2 and CVB are the kit's MIM capacitor, and the
+resistors are the kit's 0.35 um high-po resistor. CVB is four units of
+24.9 um, 5.03 pF in all, drawn in the schematic as four instances so that lvs
+matches unit for unit. The bias cell's MIM sits beside its devices, not over
+them.
+
+The two followers (8 fingers of 10/2 each) stand mirror-symmetric, each in an
+isolated p-well inside a deep n-well pocket of its own, 6.3 um from the
+other. Each pocket's p-well tap and n-well ring are tied to its own
+follower's source, so neither well junction of an output reaches vdd. The
+native cascodes (1/0.9) stand above the pockets, mirrored, with the quiet
+filter between them: five 0.35 x 40 um high-po segments in series and six
+10/10 gate-capacitor fingers. The OTA's input pair has its own n-well, with a
+tap row on quiet under the vdd rail, 1.3 um from the tail and load well on
+vdd. Every port is labelled on metal in the cell's top, and the OTA's inner
+nets tail, mirror, stage and zero and the followers' drainp and drainn are
+labelled too, because benches probe them.
+
+8.2 Macro
+---------
+
+The macro, layout/peaksense.tcl, reads the four leaves from the GDS files
+that their scripts wrote and never redraws them, so ``make layout`` draws it
+last and redraws it whenever a leaf changes. It places the rectifier and the
+OTA in the bottom row and the bias cell and followers above them, and draws
+the wiring with explicit straps. The table below gives the nets between the
+cells.
+
+=================  ==========================================================================
+Net                Route
+=================  ==========================================================================
+in                 metal2 from the left edge to M1's gate strap, and up to R_in
+S1, S2             mirror images: metal2 stub, 4.875 um of metal3, metal2 onto the OTA's
+                   gate strap
+VO                 metal4 track in the channel from the OTA output to M2's gates and the
+                   OUTP follower
+VDC, nbias, pbias  metal4 tracks in the channel between the rows
+quiet              metal4 track under the top row, from the followers' pad to a metal3 riser
+                   on the OTA's well row
+vdd, vss           metal1 rails with substrate taps, vss on the bottom and left edges, vdd on
+                   the top and right, each joined to a full-height metal4 strap at the
+                   macro's edge
+=================  ==========================================================================
+
+The RF input enters on the left edge, with vss below it and a vss shield
+above it. It runs 14.8 um on metal2 to M1's gate strap, with a branch of
+22 um up to R_in, and is kept away from S1, VO, VDC, OUTP and OUTN. The
+top-level wiring adds 3.3 fF on in, 4.5 fF on S1, 5.5 fF on S2 and 15.8 fF on
+VO, and couples in to VO by 0.03 fF and to VDC by 0.04 fF. It adds no
+coupling from in to S1, OUTP or OUTN (signoff run signoff/macro.toml at
+commit 218b9a5, net totals of the macro's extraction less the leaves' own).
+The nets s1, s2, vo, vb, vdc, nbias and pbias are labelled in the macro's top
+cell, so that they keep their names in its flat extraction. The OTA's inner
+nets take the instance's name there, as xota_stage.
+
+The macro is 194.3 x 134.0 um (26,036 um²) in its LEF abstract,
+build/layout/peaksense.lef, which Magic writes with the inner geometry as
+obstructions. The OTA's vdd rail is reached from above, because its Miller
+zero sits on metal2 beside the rail's right end. Section 2 gives the pins.
+
+8.3 Supply pins and integration
+-------------------------------
+
+vdd and vss are full-height metal4 straps, 3 um wide, in the macro's edge
+columns, as the kit's SRAM macros draw theirs, so a top level's metal5 straps
+drop vias onto them. The metal1 rails of the cells reach each strap through
+via stacks on metal4 tabs beside it, never under it, because Magic's
+``lef write -hide`` ends a pin at the first contact. The LEF gives each
+supply as one metal4 pin along the whole strap, with the obstruction cut
+round it. The vdd strap sits in a column of its own, 3 um wider than the
+cells' row, to keep it 8.7 um from OUTN's wire.
+
+The integration bench (``python3 -m model.integrate``, bench integrate of
+signoff/macro.toml) reads the kit's technology LEF, sky130_fd_sc_hd's LEF and
+the macro's LEF into OpenROAD, places the macro on a 320 by 280 um die under
+metal4 and metal5 core straps with a macro grid, and runs check_power_grid on
+both nets, each under ``catch``. It prints the number of PSM-0038 and
+PSM-0039 lines (supply shapes and pins left unconnected) and of PDN-0006 and
+PDN-0007 messages that name the macro's instance (pins wholly or partly
+under obstruction), and each supply pin's length in the LEF. A wholly
+blocked pin stops pdngen, so the bench then rebuilds the grid without the
+macro grid and counts what stays unconnected. Any other OpenROAD error, a
+log line it cannot read, a missing LEF or a missing supply port fails the
+bench. Rows supply_reached and supply_unblocked hold both counts at 0, at tt
+only, because the LEF read has no corner. On the straps both counts read 0
+and each supply pin is 134.0 um long (signoff run signoff/macro.toml at
+commit 8404729). The macro's earlier metal1 pins are compared with the
+straps in *peaksense figures before and after design changes*, section 2.
+
+9. Verification
+===============
+
+signoff/peaksense.toml lists peaksense with its layout beside the four
+leaves, each with its own. signoff extracts the listed macro flat, drops the
+deck's own subcircuit of that name, and still gives a bench that
+instantiates a leaf that leaf's own extraction. In the generated run.sp of
+the detect bench (tt, 400 mV, commit 218b9a5) the deck's include of
+spice/peaksense.spice is gone, and its cells.spice holds one subcircuit, the
+macro's flat extraction with 129 devices. The loop bench's cells.spice holds
+the four leaves' extractions instead, and so do the model's block fits.
+
+Five faults are planted as patches in tests/faults/, each listed in the
+configuration whose checks must catch it. They are given in the table below.
+
+===========================  ======================  =====================================================
+Patch                        Configuration           Fault and what catches it
+===========================  ======================  =====================================================
+replica_width.patch          signoff/peaksense.toml  M2 at the width of M1 in the schematic and the layout
+                                                     alike, so lvs still matches and function_tt fails on
+                                                     the macro
+replica_tail_doubled.patch   signoff/peaksense.toml  the replica's tail doubled in both views, which the
+                                                     model's tail_ratio catches
+m1_finger_to_s2.patch        signoff/rectifier.toml  one M1 finger's source on the S2 strap, which lvs
+                                                     catches
+follower_pwell_vss.patch     signoff/followers.toml  a follower's isolated p-well tapped to vss instead of
+                                                     its source, which lvs catches
+vss_pin_metal1.patch         signoff/macro.toml      vss's pin back on its metal1 strip while the metal4
+                                                     strap stays drawn and joined, which lvs and signoff's
+                                                     LEF check accept and the integration bench catches
+===========================  ======================  =====================================================
+
+The macro's script places the OTA from the rectifier's drawn width, so a
+widened rectifier still fits and the first fault reaches simulation.
