@@ -166,5 +166,6 @@ The folders of the project are listed below.
 | signoff/ | sign-off configurations (detector, macro, each leaf), locked limits copy, pending list     |
 | runs/    | configurations and scripts of the runs made outside CI, and their records                  |
 | tests/   | netlist, measurement and model tests with known answers (inputs in tests/cases/), planted faults |
-| model/   | Python model of the rectifier law, its block fits, noise estimate, sweep and integration bench |
+| model/   | Python model of the rectifier law, its block fits, noise estimate and sweep                 |
+| integrate/ | integration bench: the macro's LEF under an OpenROAD power grid                          |
 | doc/     | datasheet and its curves, operating point, design review record, design failures, figures before and after past changes |
