@@ -18,7 +18,7 @@ xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 .control
 set num_threads=1
-save in outp outn xdut.s1 xdut.s2 xdut.xota_tail xdut.xota_stage xdut.xota_mirror
+save in vdd outp outn xdut.s1 xdut.s2 xdut.xota_tail xdut.xota_stage xdut.xota_mirror
 tran 2p 400n 0 2p
 let pin = v(in)
 let detected = v(outp) - v(outn)
@@ -33,6 +33,7 @@ print error_pct
 * headroom over the same window, on the macro's flat net names
 let hold_a = v(xdut.s1)
 let hold_b = v(xdut.s2)
+let supply = v(vdd)
 let pair_tail = v(xdut.xota_tail)
 let pair_stage = v(xdut.xota_stage)
 let pair_mirror = v(xdut.xota_mirror)

@@ -76,12 +76,14 @@ def test_extremes_without_values_fails():
 def test_headroom_takes_the_least_margin_in_the_window():
     log = run_case("headroom_orders.sp")
     assert figure(log, "margin_tails") == pytest.approx(0.1, abs=1e-4)
+    assert figure(log, "margin_ota_tail") == pytest.approx(0.25, abs=1e-4)
     assert figure(log, "margin_pair_stage") == pytest.approx(0.15, abs=1e-4)
     assert figure(log, "margin_pair_mirror") == pytest.approx(0.2, abs=1e-4)
     assert figure(log, "headroom_mv") == pytest.approx(100, abs=0.1)
     assert figure(log, "swapped_mv") == pytest.approx(150, abs=0.1)
     assert figure(log, "swapped_stage") == pytest.approx(0.2, abs=1e-4)
     assert figure(log, "stage_mv") == pytest.approx(30, abs=0.1)
+    assert figure(log, "supply_mv") == pytest.approx(60, abs=0.1)
 
 
 def test_headroom_without_the_pair_fails():

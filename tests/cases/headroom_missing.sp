@@ -11,6 +11,7 @@ set num_threads=1
 tran 1n 3u
 let hold_a = v(a)
 let hold_b = v(a)
+let supply = v(t) + 0.5
 let pair_tail = v(t)
 let pair_stage = v(a)
 let window_from = 1u
