@@ -13,40 +13,68 @@ foreach leaf {rectifier ota bias followers} {
 }
 
 # ------------------------------------------------------------------------------
+# leaf outlines and pads
+# ------------------------------------------------------------------------------
+# Read from the leaves' GDS files: the rectifier's width, because the planted
+# faults widen it and the OTA and the S1/S2 channel follow its right edge, its
+# wide pad, and the followers' outline and pads, so that a redrawn followers
+# cell is placed by its true outline. Outlines are left, bottom, right and
+# top, in the leaf's own um.
+
+proc outline {leaf} {
+    load $leaf
+    select top cell
+    set corners [box values]
+    box 0 0 1um 1um
+    set unit [expr {double([lindex [box values] 2])}]
+    lmap value $corners {expr {$value / $unit}}
+}
+
+proc label_box {leaf net} {
+    load $leaf
+    box 0 0 1um 1um
+    set unit [expr {double([lindex [box values] 2])}]
+    findlabel $net
+    lmap value [box values] {expr {$value / $unit}}
+}
+
+set rectifier_right [lindex [outline rectifier] 2]
+set wide_pad [label_box rectifier wide]
+
+lassign [outline followers] followers_left followers_bottom followers_right followers_top
+foreach net {quiet inp nbias inn outp outn} {
+    set followers_pad($net) [lindex [label_box followers $net] 0]
+}
+load peaksense
+
+# ------------------------------------------------------------------------------
 # floorplan (um)
 # ------------------------------------------------------------------------------
-# The rectifier's width is read from its GDS, because the planted faults widen
-# it, and the OTA and the S1/S2 channel follow its right edge. The OTA sits
-# 4.075 um above the rectifier, so that S1 falls and S2 rises by the same
-# 4.875 um between the two cells.
-
-load rectifier
-select top cell
-set rectifier_right [lindex [box values] 2]
-box 0 0 1um 1um
-set rectifier_right [expr {double($rectifier_right) / [lindex [box values] 2]}]
-load peaksense
+# The OTA sits 4.075 um above the rectifier, so that S1 falls and S2 rises by
+# the same 4.875 um between the two cells. The followers' outline has its
+# lower left corner at 132, 57.
 
 set ota_x [expr {12.0 + $rectifier_right + 7.715}]
 array set origin [list \
     rectifier {12.0 4.0} \
     ota       [list $ota_x 8.075] \
     bias      {3.0 57.0} \
-    followers {132.0 57.0}]
+    followers [list [expr {132.0 - $followers_left}] [expr {57.0 - $followers_bottom}]]]
 
 # channel tracks on metal4, bottom edge, 0.6 um wide
 array set track {vo 46.5  nbias 48.5  pbias 50.5  vdc 52.5  quiet 54.5}
 
-# leaf pads on the top row's bottom and top edges, left edge x in leaf um
-array set bias_pad      {in 3.0  vb 6.115  vdc 9.2  nbias 30.5  pbias 42.8  en 12.9  ibias 19.0}
-array set followers_pad {quiet 0.0  inp 6.875  nbias 27.15  inn 47.425  outp 4.5  outn 49.8}
-array set height {bias 75.0  followers 71.6}
-array set width  {bias 126.0  followers 55.3  ota 80.0}
+# bias pads on its bottom and top edges, left edge x in leaf um
+array set bias_pad {in 3.0  vb 6.115  vdc 9.2  nbias 30.5  pbias 42.8  en 12.9  ibias 19.0}
+
+# top edges in leaf um, and widths
+array set top_edge [list bias 75.0  followers $followers_top]
+array set width    {bias 126.0  ota 80.0}
 
 set rail        2.0
 set strap_width 3.0
-set top         [expr {[lindex $origin(bias) 1] + $height(bias) + 2.0}]
-set right       [expr {max([lindex $origin(followers) 0] + $width(followers), $ota_x + $width(ota)) + 4.0 + $strap_width}]
+set top         [expr {[lindex $origin(bias) 1] + $top_edge(bias) + 2.0}]
+set right       [expr {max([lindex $origin(followers) 0] + $followers_right, $ota_x + $width(ota)) + 4.0 + $strap_width}]
 set channel_x   [expr {12.0 + $rectifier_right + 3.715}]
 
 # ------------------------------------------------------------------------------
@@ -232,7 +260,7 @@ set row_y [lindex $origin(bias) 1]
 tap 0 [expr {$row_y - 1.6}] $right [expr {$row_y - 0.4}]
 rect m1 0 [expr {$row_y - 0.6}] $right [expr {$row_y + 0.5}]
 lassign [at rectifier 0.3 0.4] x0 y1
-lassign [at rectifier 63.8 0.4] x1
+lassign [at rectifier [expr {$rectifier_right - 0.49}] 0.4] x1
 rect m1 $x0 1.0 $x1 $y1
 lassign [at ota 0.4 0.5] x0 y1
 lassign [at ota 49.6 0.5] x1
@@ -241,8 +269,9 @@ rect m1 $x0 1.0 $x1 $y1
 # vdd: top rail, the followers' top, the right edge, and on to the OTA's
 # n-well tap and the rectifier's drain strap
 rect m1 0 [expr {$top - $rail}] $right $top
-lassign [at followers 0 $height(followers)] x0 y0
-foreach x [list $x0 [expr {$x0 + $width(followers) - 3.0}]] {
+lassign [at followers $followers_left $followers_top] x0 y0
+lassign [at followers $followers_right $followers_top] x1
+foreach x [list $x0 [expr {$x1 - 3.0}]] {
     rect m1 $x [expr {$y0 - 1.0}] [expr {$x + 3.0}] $top
 }
 # The OTA's rail is reached from above, because its Miller zero stack sits
@@ -313,7 +342,8 @@ tab vdd $x_stack $y_jog m2
 # ------------------------------------------------------------------------------
 # pins
 # ------------------------------------------------------------------------------
-# en, ibias, outp and outn leave the top row straight up to the top edge.
+# en, ibias, outp and outn leave the top row straight up to the top edge,
+# and wide leaves the rectifier straight down to the bottom edge.
 
 proc pin {name layer x0 y0 x1 y1 class use} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
@@ -328,17 +358,22 @@ array set pins [list \
     vss [list m4 [lindex $strap_x(vss) 0] 0 [lindex $strap_x(vss) 1] $top inout ground] \
     in  [list m2 0 [expr {$y_in - 0.3}] 0.6 [expr {$y_in + 0.3}] input analog]]
 
+lassign $wide_pad x0 y0 x1 y1
+lassign [at rectifier [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]] x y
+wire m2 $x $y $x 0.3
+set pins(wide) [list m2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6 input signal]
+
 foreach {leaf pad net class use} [list \
         bias      $bias_pad(en)        en    input  signal \
         bias      $bias_pad(ibias)     ibias input  analog \
         followers $followers_pad(outp) outp  output analog \
         followers $followers_pad(outn) outn  output analog] {
-    lassign [at $leaf [expr {$pad + 0.5}] $height($leaf)] x y
+    lassign [at $leaf [expr {$pad + 0.5}] $top_edge($leaf)] x y
     wire m2 $x [expr {$y - 0.5}] $x [expr {$top - 0.3}]
     set pins($net) [list m2 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top $class $use]
 }
 
-foreach net {vdd vss en ibias in outp outn} {
+foreach net {vdd vss en wide ibias in outp outn} {
     pin $net {*}$pins($net)
 }
 
