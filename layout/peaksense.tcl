@@ -15,12 +15,12 @@ foreach leaf {rectifier ota bias followers} {
 # ------------------------------------------------------------------------------
 # leaf outlines and pads
 # ------------------------------------------------------------------------------
-# Read from the leaves' GDS files: the rectifier's width, because the planted
-# faults widen it and the OTA and the S1/S2 channel follow its right edge, its
-# wide pad, and the followers' outline and pads, so that a redrawn followers
-# cell is placed by its true outline. Outlines are left, bottom, right and
-# top, in the leaf's own um.
+# The rectifier's width is read from its GDS, because the planted faults widen
+# it and the OTA and the S1/S2 channel follow its right edge. Its wide pad and
+# the followers' outline and pads are read the same way, so that a redrawn
+# followers cell is placed by its true outline.
 
+# outline of a leaf in its own um: left, bottom, right, top
 proc outline {leaf} {
     load $leaf
     select top cell
@@ -30,6 +30,7 @@ proc outline {leaf} {
     lmap value $corners {expr {$value / $unit}}
 }
 
+# box of a port label in a leaf, in the same form
 proc label_box {leaf net} {
     load $leaf
     box 0 0 1um 1um
@@ -358,11 +359,6 @@ array set pins [list \
     vss [list m4 [lindex $strap_x(vss) 0] 0 [lindex $strap_x(vss) 1] $top inout ground] \
     in  [list m2 0 [expr {$y_in - 0.3}] 0.6 [expr {$y_in + 0.3}] input analog]]
 
-lassign $wide_pad x0 y0 x1 y1
-lassign [at rectifier [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]] x y
-wire m2 $x $y $x 0.3
-set pins(wide) [list m2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6 input signal]
-
 foreach {leaf pad net class use} [list \
         bias      $bias_pad(en)        en    input  signal \
         bias      $bias_pad(ibias)     ibias input  analog \
@@ -372,6 +368,11 @@ foreach {leaf pad net class use} [list \
     wire m2 $x [expr {$y - 0.5}] $x [expr {$top - 0.3}]
     set pins($net) [list m2 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top $class $use]
 }
+
+lassign $wide_pad x0 y0 x1 y1
+lassign [at rectifier [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]] x y
+wire m2 $x $y $x 0.3
+set pins(wide) [list m2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6 input signal]
 
 foreach net {vdd vss en wide ibias in outp outn} {
     pin $net {*}$pins($net)
