@@ -43,13 +43,13 @@ iinj   0 vx dc 0 ac {iac}
 * with ln I0(x) = x - ln(2 pi x)/2 + ln(1 + 1/(8x) + 9/(128x^2) + 225/(3072x^3)),
 * within 0.21 mV of the exact level for A of 100 mV and more. UT follows the
 * corner's temperature. m, n and k are the model's fits at tt and 400 mV
-* (runs/model_sweep.md), which move by a few % over the corners: 1 % of m is
-* about 0.3 mV here. A first operating point finds VB.
+* (the model_fits bench), which move by a few % over the corners: 1 % of m
+* moves the level by about 0.6 mV. A first operating point finds VB.
 .param rs    = 1e12
 .param vac   = 1
 .param iac   = 0
 .param vin0  = 0.5
-.param gate_slope   = 1.48
+.param gate_slope   = 1.56
 .param source_slope = 1.20
 .param feedthrough  = 0.026
 .func lni0(x) {x - 0.5*ln(2*pi*x) + ln(1 + 1/(8*x) + 9/(128*x*x) + 225/(3072*x*x*x))}
