@@ -74,20 +74,21 @@ straps in the edge columns, under no obstruction, so a top level's metal5
 straps can drop vias onto them anywhere along their length. The RF input has
 the left edge's metal2 to itself, with vss below it and a vss shield above it.
 
-=====  ======  =====  ==============================
-Pin    Layer   Edge   Position (um)
-=====  ======  =====  ==============================
-vdd    metal4  right  x 191.3 to 194.3, y 0 to 134.0
-vss    metal4  left   x 0 to 3.0, y 0 to 134.0
-in     metal2  left   y 41.15 to 41.75
-en     metal2  top    x 16.1 to 16.7
-ibias  metal2  top    x 22.2 to 22.8
-outp   metal2  top    x 136.7 to 137.3
-outn   metal2  top    x 182.0 to 182.6
-=====  ======  =====  ==============================
+=====  ======  ======  ==============================
+Pin    Layer   Edge    Position (um)
+=====  ======  ======  ==============================
+vdd    metal4  right   x 191.3 to 194.3, y 0 to 134.0
+vss    metal4  left    x 0 to 3.0, y 0 to 134.0
+in     metal2  left    y 41.15 to 41.75
+en     metal2  top     x 16.1 to 16.7
+wide   metal2  bottom  x 46.35 to 46.95
+ibias  metal2  top     x 22.2 to 22.8
+outp   metal2  top     x 136.7 to 137.3
+outn   metal2  top     x 182.0 to 182.6
+=====  ======  ======  ==============================
 
-The wide pin's position will be given here once the macro's layout carries
-it.
+The wide pin leaves the rectifier straight down to the bottom edge, away
+from the RF input and the channel between the cells.
 
 3. Operating conditions
 =======================
