@@ -28,7 +28,10 @@ rectifier and OTA are simulated as extracted layouts. A review of the work
 planned for the whole macro found R22 to R25, and from R22 on every row
 simulates the macro's extraction. R26 came with the supply-rejection work.
 A review of the drawn macro found R27 to R30, and a review of the work
-planned for them found R31 to R35, before that work was done.
+planned for them found R31 to R35, before that work was done. A review of
+the supply-rejection and integration landing found R36 to R42, and a review
+of the wide-range mode as planned found R43 to R46. R42 is left to later
+work.
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +421,108 @@ planned for them found R31 to R35, before that work was done.
        circuit that the supply-rejection work left (runs/model_sweep_before.md).
      - stretch_200mv on the macro's extraction; the model sweep's before and
        after records.
+   * - R36
+     - One width ratio cannot hold 200 mV within 10% beside 500 mV with its
+       margin. Below the cancelling amplitude the detected value less A
+       carries (m·UT/2)·ln(A0/A), which is proportional to absolute
+       temperature: 11.75% at fast and 200 mV against -0.91% at 400 mV.
+     - stretch_200mv misses at the hot corners
+     - A second mode. While the wide pin is high two switched fingers join
+       M2 and halve W1/W2 to 5, which the model's own fits in that mode
+       confirmed before drawing (runs/wide_ratio.md). The normal mode keeps
+       every row of the specification.
+     - Rows wide_error, wide_200mv, wide_pm, wide_settle, wide_current and
+       model_wide; runs/model_sweep.md in both modes; runs/crossings_wide.md.
+   * - R37
+     - The macro's script typed the followers cell's width, height and pad
+       offsets, so a redrawn leaf would be placed with a stale outline.
+     - Stale outline after a leaf redraw
+     - layout/peaksense.tcl reads the followers' outline and its six pads
+       from that cell's GDS and labels, as it reads the rectifier's width
+       and wide pad.
+     - Macro drc and lvs (signoff run of signoff/macro.toml); a widened
+       followers cell tried in a scratch copy moved outp and outn with it.
+   * - R38
+     - The psrr bench typed each follower pocket's area and perimeter for
+       the kit's ps2dn diode.
+     - Diode goes stale after a redraw
+     - layout/followers.tcl writes both from the drawn deep n-well to
+       build/layout/followers_pocket.sp (332.88 um², 74.8 um), which
+       benches/psrr.sp includes. A missing include stops the build and the
+       bench.
+     - Row supply_rejection, after any followers redraw.
+   * - R39
+     - The stretch record named HEAD while it copied the working tree.
+     - Record names a commit that does not hold its circuit
+     - runs/stretch.sh names its checkout through model.spice.revision,
+       which marks uncommitted changes. runs/wide_headroom.sh does the same.
+     - The records' headers.
+   * - R40
+     - The integration bench sat in model/, and layout/bias.tcl and
+       layout/ota.tcl repeated the same drawing procedures.
+     - Structure
+     - The bench is integrate/ (python3 -m integrate.bench, with
+       power_grid.tcl), and the shared procedures are layout/common.tcl,
+       which both scripts source. The bias and OTA GDS files are unchanged
+       but for their dates (KLayout XOR with no differences).
+     - Rows supply_reached and supply_unblocked; drc and lvs of the bias and
+       OTA configurations.
+   * - R41
+     - Datasheet figures 2 to 8 predated the metal4 straps, figure 9's
+       caption ran off the image, and the README ran to 474 lines with its
+       commands at line 427.
+     - Documents do not show the product
+     - ``make datasheet`` remakes every figure, each caption names its run
+       and is wrapped within the image, with a test that a long caption
+       stays inside. The README opens with the design, its block diagram
+       and results, and gives its commands in section 3.
+     - tests/test_figures.py; the datasheet's figure list.
+   * - R42
+     - Supply rejection falls to about 28 dB at 20 MHz, where the loop has
+       no gain left and ripple enters VO.
+     - Ripple beyond the loop's crossover
+     - Not part of the wide-mode work. A later work item finds the path
+       into VO and holds a supply-rejection row from 1 to 20 MHz.
+     - Not covered yet. The psrr rows hold 1 and 5 MHz.
+   * - R43
+     - The mode's shift had been computed with the source slope n, while the
+       replica's offset moves with M2's gate slope, so W1/W2 = 4 would have
+       taken 400 mV to -11.1% at tt and -11.8% at fast.
+     - wide_error and wide_200mv miss
+     - The ratio was taken from the offset per decade and checked with the
+       model's fits in the wide mode: W1/W2 = 5, within 1 dB from 75 to
+       104 mV up to 600 mV and -9.2% at worst on the model curve
+       (runs/wide_ratio.md).
+     - Rows wide_error and wide_200mv at every corner; the model sweep in
+       the wide mode.
+   * - R44
+     - A replica tail at 2.5 times M1's raises M2's current density, the
+       wrong way; a tail cut to 0.4 takes the phase margin at fast to about
+       48 degrees.
+     - Every wide row misses
+     - The mode switches M2's width and leaves both tails alone.
+     - Rows wide_error and wide_pm.
+   * - R45
+     - At fs_hot (fs, 1.62 V, 85 C) the low end of the wide range takes the
+       OTA input pair out of saturation, and the loop bench's fixed n·UT of
+       35 mV put M1's DC-equivalent gate about 28 mV above the law's at
+       85 C.
+     - No row looked at the low end's headroom
+     - The detect bench prints the least margin of the rectifier tails, the
+       OTA tail and the input pair over its own window, and row
+       wide_headroom holds it at 120 and 200 mV with wide high. The loop
+       bench takes M1's DC-equivalent gate from the law with UT at the
+       corner's temperature. The row misses, on the rectifier tails, at
+       every corner: the hold nodes fall with the amplitude in either mode.
+       Three attempts (runs/wide_headroom.md) did not close it, and the row
+       stands in signoff/pending with its best figure.
+     - Row wide_headroom (pending, out of reach); runs/crossings_wide.md.
+   * - R46
+     - A 30-sample offset estimate cannot show a tenth of offset_sigma's
+       margin: for an unchanged sigma of 2.89 mV it exceeds 3.17 mV about
+       one time in five.
+     - False miss
+     - The CI row keeps its own 5 mV limit, and the loss of margin is
+       judged on 200 fixed-seed samples at tt in each mode
+       (``make mismatch``, runs/mismatch.md).
+     - runs/mismatch.md.

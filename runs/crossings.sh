@@ -22,9 +22,10 @@ else
 fi
 mkdir -p build/crossings
 
+# xargs -L joins a line that ends in a blank to the next, so none may
 echo "$JOBS" | while read -r name bench arguments; do
   for corner in $CORNERS; do
-    echo "$name $corner $bench $arguments"
+    echo "$name $corner $bench $arguments" | sed 's/ *$//'
   done
 done | xargs -P 4 -L 1 sh -c '
   name=$0 corner=$1 bench=$2; shift 2

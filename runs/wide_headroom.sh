@@ -32,7 +32,7 @@ for name in $names; do
   (cd "$copy" && make -s netlist > netlist.log 2>&1 &&
     signoff sim signoff/peaksense.toml detect --schematic \
       --corner tt,slow,fast,ff_passives_high --at amp=0.12,0.2,0.6 \
-      --at freq=2.4e9 --at wide=1 --out runs > detect.log 2>&1
+      --at freq=2.4e9 --at wide=1 --out build/attempt > detect.log 2>&1
     [ $? -le 1 ]) || { echo "FAIL $name"; status=1; }
 done
 
@@ -67,7 +67,7 @@ lines = [
 for name in names:
     for amplitude in amplitudes:
         for corner in corners:
-            run = Path(f"build/wide_headroom/{name}/runs/spec/detect/"
+            run = Path(f"build/wide_headroom/{name}/build/attempt/spec/detect/"
                        f"{corner}_amp_{amplitude}_freq_2400000000.0_wide_1.0/run.log")
             if not run.is_file():
                 sys.exit(f"wide_headroom: no run {run}")
