@@ -26,6 +26,14 @@ capacitors, so their drops cancel too. The technique follows *A Low-Power
 High-Frequency CMOS Peak Detector* (Li, Gao and Qin, Chinese Journal of
 Semiconductors, 2006), section 2.
 
+A second mode widens the input range downwards for weak signals. While the
+wide pin is high, a PMOS switch ties the drains of two more replica fingers
+(M2W) to vdd, so M2 has four fingers and W1/W2 = 5. The replica's offset
+falls by its value per decade of ratio times log10(0.5), 28 mV at tt, at
+every amplitude, which moves the cancelling amplitude down. No switch sits
+in the RF path or on S1, S2 or VO, and both tails are unchanged, so the
+mode costs no current. Section 4.4 gives the mode's figures.
+
 Supply ripple is kept off the hold nodes and VDC. A filtered copy of vdd,
 quiet (205 kohm into 4.7 pF, no DC current), holds the OTA input pair's
 n-well and the gates of two native cascodes on the followers' drains, and
@@ -44,8 +52,9 @@ together, or a drawn cell's own extraction.
         ├── R_in 46 k ── VB 5.0 pF (bias: ibias mirrors, VB diode, enable)
         └── 46 k ─┬─ 46 k ─┬─ VDC
                   1 pF     1 pF
-        OTA (+S1, -S2) ── VO ── M2 ── S2 ──┬── C2 0.1 pF
-                                           └── It 1.5 uA
+        OTA (+S1, -S2) ── VO ──┬── M2  (2 x 5/0.5) ──┬── S2 ──┬── C2 0.1 pF
+                               └── M2W (2 x 5/0.5) ──┘        └── It 1.5 uA
+                                   drain to vdd while wide is high
    vdd ── 205 k ── quiet 4.7 pF ── OTA pair's n-well, follower cascode gates
 
 2. Ports
@@ -596,11 +605,7 @@ so the check passes over them. At 300 mV the integrated noise is 0.13% of A.
 =================
 
 The curves are made by ``make datasheet`` (doc/plots.py), and the caption in
-each image names the run that made it and its commit. Figures 2 to 4 are
-older. They were made at commit 2856f8b, on the macro before its metal4
-straps, and name no run, because their benches need the macro's extraction,
-which cannot be made until the macro's layout carries the wide pin. The
-layouts of figures 5 to 9 do not carry it yet either. The curves are at tt
+each image names the run that made it and its commit. The curves are at tt
 unless they say otherwise.
 
 The detection error against amplitude (figure 1) shows the model alone at
