@@ -40,6 +40,7 @@ let pair_mirror = v(xdut.xota_mirror)
 .endc
 .include benches/measure/headroom.inc
 .control
+print margin_tails margin_ota_tail margin_pair_stage margin_pair_mirror
 print headroom_mv
 .endc
 .end
