@@ -156,6 +156,7 @@ def record(keep_points=False):
     """Runs the sweep and writes the record. With keep_points, the model
     bench's points are read from the run folders that an earlier record run
     left, and only the model curves are run."""
+    state = revision()
     jobs = []
     for mode in MODES:
         for corner in CORNERS:
@@ -178,7 +179,7 @@ def record(keep_points=False):
                 if amplitude_mv not in logs:
                     raise RuntimeError(f"no model point at {corner}, {amplitude_mv} mV, {mode} mode")
                 points[mode][corner, amplitude_mv] = point(logs[amplitude_mv])
-    write(curves, points, keep_points)
+    write(curves, points, state, keep_points)
     return 0
 
 
@@ -254,8 +255,7 @@ Points that miss the aim: {len(missed)}.
     return text, missed
 
 
-def write(curves, points, keep_points=False):
-    state = revision()
+def write(curves, points, state, keep_points=False):
     command = "python3 -m model.sweep --record" + (" --keep-points" if keep_points else "")
     kept_note = ("\nThe transistor points were read from the run folders of the record run\n"
                  "before this one, which --keep-points keeps; only the model curves were rerun.\n"

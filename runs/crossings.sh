@@ -12,6 +12,8 @@
 # writes runs/crossings_wide.md from their run folders.
 
 CORNERS="ff_hot_lowv ss_cold_highv sf_hot sf_cold fs_hot fs_cold ss_passives_low"
+checkout=$(python3 -c 'from model.spice import revision; print(revision())') ||
+  { echo "FAIL no checkout name from model.spice.revision"; exit 1; }
 
 if [ "$1" = "--wide" ]; then
   JOBS="detect_wide detect --at amp=0.12,0.2,0.4,0.6 --at freq=2.4e9 --at wide=1
@@ -39,7 +41,7 @@ echo "$JOBS" | while read -r name rest; do
   for corner in $CORNERS; do grep -h "^row " "build/crossings/${name}_$corner.log"; done
 done
 if [ "$1" = "--wide" ]; then
-  python3 runs/crossings.py build/crossings || status=1
+  python3 runs/crossings.py build/crossings "$checkout" || status=1
 fi
 [ $status -eq 0 ] || echo "FAIL one or more crossing runs failed"
 exit $status
