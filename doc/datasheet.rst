@@ -492,39 +492,50 @@ runs/model_range.md).
 5.3 Sweep
 ---------
 
-``make model-sweep`` runs the model bench at 50, 100, 150, 200, 300, 400,
-500 and 600 mV at 2.4 GHz at tt, slow and fast, each point compared at the
-amplitude measured at the pin, and fits and evaluates the model alone every
-25 mV from 50 to 600 mV. runs/model_sweep.md records the tables, the command
-and the commit (df846e0, on the macro with its metal4 straps). The table below
-gives the model less the transistors at each point, in mV from 50 to 150 mV
-and in % of A from 200 mV up.
+``make model-sweep`` runs the model bench at 50, 75, 100, 120, 150, 200,
+300, 400, 450, 500 and 600 mV at 2.4 GHz at tt, slow and fast in both modes,
+each point compared at the amplitude measured at the pin, and fits and
+evaluates the model alone every 25 mV from 50 to 600 mV. runs/model_sweep.md
+records the tables and the command. Its transistor points were run at commit
+2ac80fa and its model curves at commit 6916b5f. No cell, bench, fit or law
+changed between those and commit 3cfc7de, which the record's header names.
+The table below gives the model less
+the transistors at each point, in mV up to 150 mV and in % of A from 200 mV
+up, first in the normal mode and then with wide high.
 
-======  ======  ======  ======  ======  ======  ======  ======  ======
-Corner  50 mV   100 mV  150 mV  200 mV  300 mV  400 mV  500 mV  600 mV
-======  ======  ======  ======  ======  ======  ======  ======  ======
-tt      +0.19   +0.03   -0.06   +0.00   +0.12   +0.19   +0.22   +0.23
-slow    +0.17   -0.09   -0.18   -0.05   +0.06   +0.11   +0.13   +0.15
-fast    +0.22   +0.12   +0.01   +0.03   +0.14   +0.23   +0.27   +0.29
-======  ======  ======  ======  ======  ======  ======  ======  ======
+======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Mode    Corner  50     75     100    120    150    200    300    400    450    500    600
+======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+normal  tt      +0.19  +0.12  +0.03  -0.03  -0.07  -0.00  +0.11  +0.18  +0.20  +0.21  +0.23
+normal  slow    +0.17  +0.04  -0.09  -0.16  -0.19  -0.06  +0.05  +0.10  +0.11  +0.12  +0.14
+normal  fast    +0.22  +0.19  +0.12  +0.06  +0.01  +0.02  +0.13  +0.22  +0.24  +0.26  +0.28
+wide    tt      +0.19  +0.12  +0.01  -0.05  -0.09  -0.01  +0.11  +0.17  +0.19  +0.21  +0.23
+wide    slow    +0.17  +0.04  -0.10  -0.16  -0.19  -0.06  +0.06  +0.11  +0.12  +0.13  +0.14
+wide    fast    +0.21  +0.18  +0.10  +0.04  -0.03  -0.00  +0.11  +0.20  +0.23  +0.25  +0.27
+======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-From 200 to 600 mV the model holds within 0.29% of A of the transistors at
-every corner, and from 50 to 150 mV within 0.22 mV of their output. Before
-the fits of section 5.2 were mended, the same sweep read +3.9 to +4.2% at
-200 mV and +3.2 to +8.1 mV from 50 to 150 mV (runs/model_sweep_before.md,
-commit 199d159).
+From 200 to 600 mV the model holds within 0.28% of A of the transistors in
+both modes at every corner, and from 50 to 150 mV within 0.22 mV of their
+output. The wide mode needs no change to the law, only its own fits, because
+the switched fingers change the replica's density ratio alone. Before the
+fits of section 5.2 were mended, the sweep read +3.9 to +4.2% at 200 mV and
++3.2 to +8.1 mV from 50 to 150 mV (runs/model_sweep_before.md, commit
+199d159).
 
 The detector's dynamic range, the amplitudes whose detection error lies
 within 1 dB (-10.9% to +12.2% of A), is given below from the same record, up
 to 600 mV, where the sweep ends.
 
-======  ===================  ==============================
-Corner  Model curve          Between the transistor points
-======  ===================  ==============================
-tt      171 to 600 mV        175 to 605 mV
-slow    144 to 600 mV        146 to 610 mV
-fast    196 to 600 mV        196 to 598 mV
-======  ===================  ==============================
+======  ======================  ===================  ==============================
+Mode    Corner                  Model curve          Between the transistor points
+======  ======================  ===================  ==============================
+normal  tt                      171 to 600 mV        175 to 605 mV
+normal  slow                    144 to 600 mV        145 to 610 mV
+normal  fast                    196 to 600 mV        196 to 598 mV
+wide    tt                      92 to 600 mV         91 to 605 mV
+wide    slow                    74 to 600 mV         74 to 610 mV
+wide    fast                    106 to 600 mV        105 to 598 mV
+======  ======================  ===================  ==============================
 
 5.4 The 200 mV stretch row
 --------------------------
