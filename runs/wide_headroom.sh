@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 # Applies each patch of runs/wide_headroom/ to a copy of the working tree in
 # build/wide_headroom/NAME, runs the detect bench there on the schematic with
-# wide high at 120, 200 and 600 mV at the four corners, and writes
+# wide high at 120, 200 and 600 mV, and the loop bench in the normal mode at
+# its rows' 300 to 500 mV, at the four corners, and writes
 # runs/wide_headroom.md. The circuit as it stands runs first, as "none". A
 # run that fails ends the script with status 1.
 
@@ -33,6 +34,10 @@ for name in $names; do
     signoff sim signoff/peaksense.toml detect --schematic \
       --corner tt,slow,fast,ff_passives_high --at amp=0.12,0.2,0.6 \
       --at freq=2.4e9 --at wide=1 --out build/attempt > detect.log 2>&1
+    [ $? -le 1 ] &&
+    signoff sim signoff/peaksense.toml loop --schematic \
+      --corner tt,slow,fast,ff_passives_high --at amp=0.3,0.4,0.5 --at wide=0 \
+      --out build/loop > loop.log 2>&1
     [ $? -le 1 ]) || { echo "FAIL $name"; status=1; }
 done
 
@@ -75,6 +80,27 @@ for name in names:
             cells = [f"{scale * figure(log, key):.1f}" if key != "error_pct"
                      else f"{figure(log, key):.2f}" for key, scale in columns]
             lines.append(f"| {name} | {float(amplitude) * 1000:g} | {corner} | " + " | ".join(cells) + " |")
+lines += [
+    "",
+    "The normal mode's headroom row on the loop bench (least margin of tails, OTA,",
+    "followers and drains over 300 to 500 mV, at least 50 mV) for each attempt:",
+    "",
+    "| Attempt | " + " | ".join(corners) + " |",
+    "|---|" + "---:|" * len(corners),
+]
+for name in names:
+    cells = []
+    for corner in corners:
+        least = None
+        for amplitude in ("0.3", "0.4", "0.5"):
+            run = Path(f"build/wide_headroom/{name}/build/loop/spec/loop/"
+                       f"{corner}_amp_{amplitude}_wide_0.0/run.log")
+            if not run.is_file():
+                sys.exit(f"wide_headroom: no run {run}")
+            value = figure(run.read_text(), "headroom_mv")
+            least = value if least is None else min(least, value)
+        cells.append(f"{least:.1f}")
+    lines.append(f"| {name} | " + " | ".join(cells) + " |")
 Path("runs/wide_headroom.md").write_text("\n".join(lines) + "\n")
 PYTHON
 [ $status -eq 0 ] || echo "FAIL one or more attempts failed"
