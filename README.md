@@ -17,10 +17,11 @@ supply ripple off the hold nodes and VDC. The technique follows *A Low-Power
 High-Frequency CMOS Peak Detector* (Li, Gao and Qin, Chinese Journal of
 Semiconductors, 2006), section 2, Detection principle.
 
-A wide-range mode is being added for tones below 300 mV. While the wide pin
-is high, two more fingers join M2, which halves the width ratio to 5 and
-lowers the output by the same amount at every amplitude. Its measured range
-will be given in section 2.1.
+A second mode serves weak signals. While the wide pin is high, two more
+fingers join M2, which halves the width ratio to 5 and lowers the output by
+the replica's offset per decade times log10(0.5), 28 mV at tt, at every
+amplitude. The range within 1 dB then reaches down to 74 to 106 mV at tt,
+slow and fast, against 144 to 196 mV in the normal mode (section 2.1).
 
 ## 1. Block diagram
 
@@ -46,8 +47,9 @@ extracted layout.
  vdd ── 205 k ── quiet, 4.7 pF ── OTA pair's n-well, native cascodes on the followers' drains
 ```
 
-M2W and its drain switch are in the rectifier's schematic. The macro's
-layout will carry them once it is drawn with the wide pin.
+M2W sits on M1's centroid beside M2's own fingers, and its drain switch and
+the wide pin's inverter sit in the rectifier cell, off the RF path and off
+S1, S2 and VO.
 
 ## 2. Results
 
@@ -125,9 +127,11 @@ The other targets, listed below, run outside CI.
 ```
 make sim            # whole detector at typical, 400 mV at 2.4 GHz: pin amplitude, OUTP - OUTN, error in %
 make crossings      # detect, settle, loop, function, drift and startup at the crossings, runs/crossings.md
-make mismatch       # offset bench with 200 fixed-seed samples at tt, runs/mismatch.md
-make model-sweep    # model against the whole detector from 50 to 600 mV at tt, slow and fast, runs/model_sweep.md
+make crossings-wide # the wide mode's rows and psrr at the crossings, runs/crossings_wide.md
+make mismatch       # offset bench with 200 fixed-seed samples at tt in each mode, runs/mismatch.md
+make model-sweep    # model against the whole detector from 50 to 600 mV at tt, slow and fast in each mode, runs/model_sweep.md
 sh runs/stretch.sh  # 200 mV stretch attempts on the schematic, runs/stretch_200mv.md
+sh runs/wide_headroom.sh  # wide-mode headroom attempts on the schematic, runs/wide_headroom.md
 make datasheet      # every curve of the datasheet, each captioned with the run that made it
 ```
 
