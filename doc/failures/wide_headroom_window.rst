@@ -30,8 +30,8 @@ and second stage at half their current density raise the pair's margin by
 of its W/L raises the tails by 5 to 18 mV, short of the 63 to 93 mV needed.
 At a thirty-second of its W/L, VB rises by 111 to 153 mV and the row is met
 at every corner (68.7 mV at slow), but the OTA tail at 600 mV falls from 119.5
-to 27.0 mV at slow, and the normal mode's headroom row loses margin with it
-(the record's last table).
+to 27.0 mV at slow, and the normal mode's headroom row falls from 71.6 to
+26.9 mV there (the record's last table).
 
 **Outcome.** The row stands in signoff/pending with its best figure, out of
 reach with this rectifier, because one bias level cannot serve both ends of a
