@@ -28,7 +28,7 @@ CONFIG = "signoff/peaksense.toml"
 SWEEP  = "runs/model_sweep.csv"
 DRIFT  = ["drift",  "--corner", "tt"]
 SETTLE = ["settle", "--corner", "tt"]
-LOOP   = ["loop",   "--corner", "tt", "--at", "amp=0.4"]
+LOOP   = ["loop",   "--corner", "tt", "--at", "amp=0.4", "--at", "wide=0"]
 
 NETLIST = "extracted macro"
 
