@@ -35,7 +35,6 @@ NETLIST = "extracted macro"
 SWEEP_COLUMNS     = ["corner", "amp_mv", "source", "error_pct"]
 SWEEP_MODES       = ["normal", "wide"]
 SWEEP_CORNERS     = ["tt", "slow", "fast"]
-SWEEP_TRANSISTORS = [50, 100, 150, 200, 300, 400, 500, 600]
 SWEEP_PIN_SPREAD  = 0.05
 ONE_DB            = (-10.9, 12.2)
 SWEEP_MODEL_SPAN  = (50, 600)
@@ -130,6 +129,7 @@ from matplotlib.patches import Patch  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model.spice import revision  # noqa: E402
+from model.sweep import POINTS_MV as SWEEP_TRANSISTORS  # noqa: E402
 
 COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7})
