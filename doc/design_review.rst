@@ -514,7 +514,7 @@ work.
        bench takes M1's DC-equivalent gate from the law with UT at the
        corner's temperature. The row misses, on the rectifier tails, at
        every corner: the hold nodes fall with the amplitude in either mode.
-       Three attempts (runs/wide_headroom.md) did not close it, and the row
+       Three attempts (runs/wide_headroom/) did not close it, and the row
        stands in signoff/pending with its best figure.
      - Row wide_headroom (pending, out of reach); runs/crossings_wide.md.
    * - R46

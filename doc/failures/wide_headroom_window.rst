@@ -24,14 +24,14 @@ amount: at slow the tails need 93 mV more at 120 mV, while the OTA tail keeps
 124 mV at 600 mV, only 74 mV above its own 50 mV margin.
 
 **Attempts.** Three changes were run on the schematic at the four corners
-(``sh runs/wide_headroom.sh``, runs/wide_headroom.md). The OTA's load mirror
+(``sh runs/wide_headroom.sh``, one record each in runs/wide_headroom/). The OTA's load mirror
 and second stage at half their current density raise the pair's margin by
 31 to 41 mV and leave the tails as they are. The VB generator at a quarter
 of its W/L raises the tails by 5 to 18 mV, short of the 63 to 93 mV needed.
 At a thirty-second of its W/L, VB rises by 111 to 153 mV and the row is met
 at every corner (68.7 mV at slow), but the OTA tail at 600 mV falls from 119.5
 to 27.0 mV at slow, and the normal mode's headroom row falls from 71.6 to
-26.9 mV there (the record's last table).
+26.9 mV there (runs/wide_headroom/vb_raised_more.md).
 
 **Outcome.** The row stands in signoff/pending with its best figure, out of
 reach with this rectifier, because one bias level cannot serve both ends of a

@@ -131,7 +131,7 @@ make crossings-wide # the wide mode's rows and psrr at the crossings, runs/cross
 make mismatch       # offset bench with 200 fixed-seed samples at tt in each mode, runs/mismatch.md
 make model-sweep    # model against the whole detector from 50 to 600 mV at tt, slow and fast in each mode, runs/model_sweep.md
 sh runs/stretch.sh  # 200 mV stretch attempts on the schematic, runs/stretch_200mv.md
-sh runs/wide_headroom.sh  # wide-mode headroom attempts on the schematic, runs/wide_headroom.md
+sh runs/wide_headroom.sh  # wide-mode headroom attempts on the schematic, runs/wide_headroom/NAME.md
 make datasheet      # every curve of the datasheet, each captioned with the run that made it
 ```
 
