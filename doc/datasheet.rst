@@ -139,8 +139,9 @@ its four drawn leaves and the wiring between them, and extracted cell from a
 drawn cell alone. The model row compares the Python model of section 5 with
 the macro's transistors, and the tail ratio is one of the model's block fits.
 Every figure comes from ``signoff run`` of its configuration: signoff/peaksense.toml
-at commit df846e0 (with ``--release``), signoff/macro.toml at commit 8404729,
-and one for each leaf at commit a416487.
+at commit b63decb (with ``--release``), signoff/macro.toml and
+signoff/rectifier.toml at commit b30142c, and the other leaves' at commit
+a416487. The wide mode's rows are in section 4.4.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +154,7 @@ and one for each leaf at commit a416487.
      - Source
    * - function_tt
      - -5 to 5 %
-     - -1.96 %
+     - -1.95 %
      - tt, 100 MHz
      - macro
    * - function
@@ -163,7 +164,7 @@ and one for each leaf at commit a416487.
      - macro
    * - detect_error
      - -5 to 5 %
-     - -3.68 to 3.02 %
+     - -3.67 to 3.03 %
      - slow, 500 mV; ff_passives_high, 300 mV
      - macro
    * - hf_vs_lf
@@ -173,22 +174,22 @@ and one for each leaf at commit a416487.
      - macro
    * - drift
      - at most 12 mV
-     - 9.40 mV
+     - 9.41 mV
      - fast
      - macro
    * - offset_sigma
      - at most 5 mV
-     - 2.97 mV
+     - 2.79 mV
      - tt, 30 samples
      - macro
    * - settle_rise
      - at most 250 ns
-     - 216.8 ns
+     - 217.0 ns
      - ff_passives_high
      - macro
    * - settle_fall
      - at most 5000 ns
-     - 411.3 ns
+     - 411.5 ns
      - ff_passives_high
      - macro
    * - loop_pm
@@ -203,12 +204,12 @@ and one for each leaf at commit a416487.
      - macro
    * - startup
      - at most 10 us
-     - 4.93 us
+     - 4.96 us
      - ff_passives_high
      - macro
    * - model
      - -1.5 to 1.5 %
-     - 0.19 %
+     - 0.18 %
      - tt, 400 mV
      - model against the macro
    * - model_range
@@ -218,7 +219,7 @@ and one for each leaf at commit a416487.
      - model against the macro
    * - stretch_200mv
      - -10 to 10 %
-     - 11.83 %, missed
+     - 11.84 %, missed
      - ff_passives_high
      - macro
    * - stretch_5ghz
@@ -228,12 +229,12 @@ and one for each leaf at commit a416487.
      - macro
    * - detect_dc_coupled
      - -5 to 5 %
-     - -3.72 %
+     - -3.70 %
      - slow, 500 mV, VB - 50 mV
      - macro
    * - ota_gain
      - at least 54 dB
-     - 80.8 dB
+     - 80.0 dB
      - fast and ff_passives_high, 300 mV
      - leaves' extractions and the macro's wiring
    * - headroom
@@ -243,8 +244,8 @@ and one for each leaf at commit a416487.
      - leaves' extractions and the macro's wiring
    * - supply_rejection
      - at least 40 dB
-     - 49.3 dB
-     - slow, 1 MHz
+     - 46.4 dB
+     - fast, 5 MHz
      - macro
    * - tail_ratio
      - 0.95 to 1.05
@@ -278,7 +279,7 @@ and one for each leaf at commit a416487.
      - extracted cell
    * - macro_error
      - -5 to 5 %
-     - -2.74 %
+     - -2.73 %
      - slow, 400 mV
      - macro alone
    * - supply_reached
@@ -312,7 +313,7 @@ macro's top-level wiring on VO, S1 and S2 as capacitors of 16, 5 and 6 fF
 
 Every drawn cell and the macro are signed off on their own with zero drc
 errors in Magic and in KLayout and an lvs match, and the macro's LEF abstract
-passes signoff's lef check. The cells occupy 2,580 um² (rectifier), 2,712 um²
+passes signoff's lef check. The cells occupy 2,700 um² (rectifier), 2,712 um²
 (OTA), 9,450 um² (bias) and 3,959 um² (followers). The macro is 194.3 x
 134.0 um (26,036 um²) in its LEF abstract, and 26,048 um² by signoff's
 figure, which includes the implant's margin round its substrate taps.
@@ -321,19 +322,26 @@ figure, which includes the implant's margin round its substrate taps.
 -----------------------
 
 The table below gives the project's own rows of the detector at each corner,
-from the same release run at commit df846e0. supply_rejection gives 1 MHz,
+from the same release run at commit b63decb. supply_rejection gives 1 MHz,
 then 5 MHz, and model_range 200 mV, then 600 mV.
 
 =================  ==============  =============  ==============  =============  ================
 Row                Limit           tt             slow            fast           ff_passives_high
 =================  ==============  =============  ==============  =============  ================
-detect_dc_coupled  -5 to 5 %       -3.26 to 0.83  -3.72 to -0.74  -2.84 to 2.46  -2.23 to 3.11
-ota_gain           at least 54 dB  82.8           83.4            80.8           80.8
+detect_dc_coupled  -5 to 5 %       -3.25 to 0.83  -3.70 to -0.73  -2.83 to 2.47  -2.22 to 3.12
+ota_gain           at least 54 dB  82.7           83.5            80.0           80.0
 headroom           at least 50 mV  81.1           72.3            90.0           90.0
-supply_rejection   at least 40 dB  50.5, 52.7     49.3, 49.3      50.9, 50.0     49.8, 55.2
-model_range        -1 to 1 %       0.00, 0.23
+supply_rejection   at least 40 dB  52.3, 59.2     50.6, 55.2      52.6, 46.4     51.5, 59.4
+model_range        -1 to 1 %       -0.00, 0.23
 tail_ratio         0.95 to 1.05    1.000          1.000           1.000          1.000
 =================  ==============  =============  ==============  =============  ================
+
+Against the release run at commit df846e0, before the wide mode, supply
+rejection at fast and 5 MHz fell from 50.0 to 46.4 dB while every other
+point rose by 1.3 to 6.5 dB. The switched fingers' floating drain dw and the
+drain switch's junction to its n-well on vdd are new paths from vdd towards
+S2, and they were not traced further. The crossings read 46.6 dB or more
+(runs/crossings_wide.md).
 
 The psrr bench puts 20 mV at 1 or 5 MHz on vdd through the harness's 1 ohm,
 with a 400 mV tone at 100 MHz on the input. It reads the ripple's component
@@ -353,7 +361,8 @@ Every drawn cell and the macro have configurations of their own, each signed
 off at tt, slow and fast on its own extraction with drc, lvs and pex, and the
 macro with its LEF abstract too. The table below gives their rows, from
 ``signoff run`` of each configuration at commit a416487, and of
-signoff/macro.toml at commit 8404729, with the metal4 supply straps.
+signoff/rectifier.toml and signoff/macro.toml at commit b30142c, with the
+wide pin.
 
 ======================  ================  ===============  ============  =============  =============
 Configuration           Row               Limit            tt            slow           fast
@@ -363,7 +372,7 @@ signoff/ota.toml        ota_block_gain    at least 54 dB   83.5          83.7   
 signoff/bias.toml       bias_vb           500 to 720 mV    602           671            543
 signoff/bias.toml       bias_tail         1.2 to 1.5 uA    1.35          1.33           1.37
 signoff/followers.toml  gate_source_diff  -10 to 20 mV     5.14          5.70           4.97
-signoff/macro.toml      macro_error       -5 to 5 %        -1.87         -2.74          -0.94
+signoff/macro.toml      macro_error       -5 to 5 %        -1.86         -2.73          -0.93
 signoff/macro.toml      supply_reached    0                0
 signoff/macro.toml      supply_unblocked  0                0
 ======================  ================  ===============  ============  =============  =============
@@ -393,6 +402,69 @@ most 5.11 us. Every crossing keeps 71 mV or more of headroom, 69.2 degrees
 or more of phase margin and 66.8 dB or more of OTA gain. The stretch row
 stretch_200mv misses at the three hot crossings at 1.62 V, by up to 14.46% at
 fs_hot.
+
+4.4 Wide-range mode
+-------------------
+
+With wide high the replica's width ratio is 5, and the detected value falls
+by the replica's offset per decade times log10(0.5) at every amplitude. The
+ratio was taken from the model's own fits in the wide mode before the
+rectifier was redrawn (runs/wide_ratio.md): the neighbouring whole-finger
+ratios, 4 and 6.7, put 425 mV at fast or 120 mV at fast outside 1 dB. The
+table below compares the two modes. The ranges come from ``make model-sweep``
+(runs/model_sweep.md), the offset sigma from ``make mismatch``
+(runs/mismatch.md, commit e97ffff), and the other figures from ``signoff run
+signoff/peaksense.toml --release`` at commit b63decb, on the macro's
+extraction.
+
+========================================================  ========================  ==========================
+Figure                                                    Normal mode               Wide mode
+========================================================  ========================  ==========================
+Within 1 dB at tt, slow and fast, up to 600 mV (mV)       171, 144, 196             92, 74, 106
+Error at 200 mV at tt, slow, fast, ff_passives_high (%)   7.83, 4.31, 11.77, 11.84  -6.80, -7.92, -5.35, -4.93
+Error at 400 mV, worst corner (%)                         -2.73 (slow)              -9.30 (fast)
+Supply current at tt, 400 mV (uA)                         32.60                     32.60
+Phase margin at 400 mV, worst corner (deg)                67.52 (fast)              67.97 (fast)
+Output settled after a mode change, worst (ns)            none                      137.3 (ff_passives_high)
+Offset sigma, 200 samples at tt (mV)                      3.048                     2.767
+========================================================  ========================  ==========================
+
+The wide mode has rows of the project's own, which the table below gives
+from the same release run, with their worst figure over tt, slow, fast and
+ff_passives_high.
+
+=============  ==================  =================  ===============================
+Row            Limit               Worst              Corner and point
+=============  ==================  =================  ===============================
+wide_error     -10.9 to +12.2 %    -9.30 to +6.44 %   fast, 400 mV; fast, 120 mV
+wide_200mv     -10 to 10 %         -7.92 %            slow
+wide_headroom  at least 50 mV      -43.4 mV (missed)  slow, 120 mV, rectifier tails
+wide_pm        at least 55 deg     67.97 deg          fast
+wide_settle    at most 1000 ns     137.3 ns           ff_passives_high
+wide_current   at most 45 uA       32.60 uA           tt
+model_wide     -1 to 1 %           -0.04 to +0.23 %   tt, 120 mV; tt, 600 mV
+=============  ==================  =================  ===============================
+
+wide_headroom is not met. The rectifier tails' margin, the hold node less
+0.2 V, runs out at 120 and 200 mV in either mode, because the hold node falls
+with the amplitude, and one bias level cannot keep 50 mV at 120 mV and at the
+OTA tail at 600 mV at slow. The detection error itself stays within 1 dB
+there. The row stands in signoff/pending with three attempts in
+runs/wide_headroom/ and the failure note Rectifier tails short of headroom
+at the wide mode's low end.
+
+At the seven crossings (``make crossings-wide``, runs/crossings_wide.md,
+commit 22b9cac) the wide mode reads -9.38% to +7.28% from 120 to 600 mV
+except at fs_hot and 120 mV, +16.80%, where the OTA input pair leaves
+saturation as well. The phase margin is 69.9 degrees or more, and supply
+rejection in the normal mode is 46.6 dB or more at 1 and 5 MHz.
+
+When wide changes with a tone on, only VO and S2 move, by the mode's shift,
+at the loop's bandwidth, and S1 takes a small kick through the OTA pair's
+gate. The mode_settle bench toggles wide each way under a 400 mV tone at
+100 MHz and reads the output within 1% of A of its final value in each mode.
+With en low every branch is off in either mode, and the inverter of the wide
+pin draws no static current.
 
 5. Model
 ========

@@ -54,55 +54,68 @@ S1, S2 and VO.
 ## 2. Results
 
 The table below gives every row of the specification, from
-`signoff run signoff/peaksense.toml --release` at commit df846e0, on the
-macro's extraction (capacitance only). ff_passives_high is the project's own
-corner (ff, 1.98 V, 85 C, resistors and capacitors high), where the hold
-node settles slowest.
+`signoff run signoff/peaksense.toml --release` at commit b63decb, on the
+macro's extraction (capacitance only), in the normal mode. ff_passives_high
+is the project's own corner (ff, 1.98 V, 85 C, resistors and capacitors
+high), where the hold node settles slowest.
 
 | Row            | Limit           | tt                | slow           | fast          | ff_passives_high | Status           |
 |----------------|-----------------|-------------------|----------------|---------------|------------------|------------------|
-| function_tt    | -5 to 5 %       | -1.96             |                |               |                  | met              |
-| function       | -5 to 5 %       | -1.96             | -2.88          | -0.98         | -0.61            | met              |
-| detect_error   | -5 to 5 %       | -3.19 to 0.86     | -3.68 to -0.77 | -2.71 to 2.67 | -2.22 to 3.02    | met              |
+| function_tt    | -5 to 5 %       | -1.95             |                |               |                  | met              |
+| function       | -5 to 5 %       | -1.95             | -2.88          | -0.97         | -0.60            | met              |
+| detect_error   | -5 to 5 %       | -3.19 to 0.87     | -3.67 to -0.76 | -2.70 to 2.68 | -2.21 to 3.03    | met              |
 | hf_vs_lf       | -2 to 2 %       | 0.09              |                |               |                  | met              |
-| drift          | at most 12 mV   | 9.34              | 9.25           | 9.40          | 9.18             | met              |
-| offset_sigma   | at most 5 mV    | 2.97 (30 samples) |                |               |                  | met              |
-| settle_rise    | at most 250 ns  | 167               | 186            | 167           | 217              | met              |
+| drift          | at most 12 mV   | 9.34              | 9.26           | 9.41          | 9.19             | met              |
+| offset_sigma   | at most 5 mV    | 2.79 (30 samples) |                |               |                  | met              |
+| settle_rise    | at most 250 ns  | 176               | 196            | 167           | 217              | met              |
 | settle_fall    | at most 5000 ns | 352               | 372            | 332           | 411              | met              |
-| loop_pm        | at least 55 deg | 75.6              | 73.8           | 67.5          | 78.7             | met              |
+| loop_pm        | at least 55 deg | 75.9              | 76.4           | 67.5          | 79.6             | met              |
 | supply_current | at most 45 uA   | 32.6              |                |               |                  | met              |
-| startup        | at most 10 us   | 4.54              | 4.72           | 3.79          | 4.93             | met              |
-| model          | -1.5 to 1.5 %   | 0.19              |                |               |                  | met              |
-| stretch_200mv  | -10 to 10 %     | 7.82              | 4.30           | 11.75         | 11.83            | missed (stretch) |
+| startup        | at most 10 us   | 4.57              | 4.79           | 3.83          | 4.96             | met              |
+| model          | -1.5 to 1.5 %   | 0.18              |                |               |                  | met              |
+| stretch_200mv  | -10 to 10 %     | 7.83              | 4.31           | 11.77         | 11.84            | missed (stretch) |
 | stretch_5ghz   | -3 to 3 %       | 0.38              |                |               |                  | met (stretch)    |
 
 A range gives the least and the greatest value over 300, 400 and 500 mV,
 and every other figure is the worst over the row's runs. The function rows
 take the worse of 2.4 GHz and 100 MHz, and the model row is the Python model
 less the transistors at 400 mV. With 200 samples the offset sigma reads
-2.89 mV (`make mismatch`, runs/mismatch.md, commit 0370e2f). The peaksense
-datasheet gives the project's own rows, the model and the noise estimate.
+3.048 mV (`make mismatch`, runs/mismatch.md, commit e97ffff), against
+2.89 mV at commit 0370e2f. The peaksense datasheet gives the project's own
+rows, the model and the noise estimate.
 
 The stretch row stretch_200mv is not met. The width ratio cancels the
 n·UT·ln term only near 400 mV, and below it the term grows as A falls and is
 largest hot. Three attempts on the rectifier (runs/stretch_200mv.md) met
 200 mV only by taking the 500 mV point at slow from -3.46% to -4.31%, so the
-row stands in signoff/pending with its best figure, 11.83%.
+row stands in signoff/pending with its best figure, 11.84%. The wide mode
+reads -4.93 to -7.92% at 200 mV.
 
 ### 2.1 Wide-range mode
 
 The normal mode keeps every row of the specification, and the wide mode has
-rows of the project's own. The table below will be filled from the runs in
-its last column on the macro drawn with the wide pin, naming their commit.
+rows of the project's own. The table below compares the modes. Ranges come
+from `make model-sweep` (runs/model_sweep.md), the offset from `make
+mismatch` (commit e97ffff), and the rest from the release run above.
 
-| Figure                                     | Normal mode | Wide mode | Run                   |
-|--------------------------------------------|-------------|-----------|-----------------------|
-| Range within 1 dB at tt, slow and fast     |             |           | make model-sweep      |
-| Error at 200 mV, worst corner              |             |           | signoff run --release |
-| Error at 120, 400 and 600 mV, worst corner |             |           | signoff run --release |
-| Least headroom at 120 and 200 mV           |             |           | signoff run --release |
-| Phase margin, worst corner                 |             |           | signoff run --release |
-| Offset sigma, 200 samples at tt            |             |           | make mismatch         |
+| Figure                                           | Normal mode     | Wide mode          |
+|--------------------------------------------------|-----------------|--------------------|
+| Within 1 dB at tt, slow, fast, up to 600 mV (mV) | 171, 144, 196   | 92, 74, 106        |
+| Error at 200 mV, worst corner (%)                | 11.84           | -7.92              |
+| Error at 120, 400 and 600 mV, worst corner (%)   | not a row       | -9.30 to +6.44     |
+| Least headroom at 120 and 200 mV (mV)            | not a row       | -43.4, not met     |
+| Phase margin at 400 mV, worst corner (deg)       | 67.5            | 68.0               |
+| Output settled after a mode change (ns)          |                 | 137                |
+| Supply current at tt (uA)                        | 32.6            | 32.6               |
+| Offset sigma, 200 samples at tt (mV)             | 3.048           | 2.767              |
+
+wide_headroom is not met: at 120 and 200 mV the rectifier tails' drains, the
+hold nodes, sit closer to ground than their 0.2 V need plus 50 mV, in either
+mode. The detection error there stays within 1 dB at every corner. Three
+attempts (runs/wide_headroom/) showed that one bias level cannot serve both
+ends of a 120 to 600 mV range at slow, so the row stands in signoff/pending
+as out of reach, and the detector's verdict is `SIGNOFF OPEN`. The failure
+note doc/failures/wide_headroom_window.rst gives the analysis.
 
 ## 3. Use
 
