@@ -18,7 +18,7 @@ xcc   rfs in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 .control
 set num_threads=1
-save in vdd outp outn xdut.s1 xdut.s2 xdut.xota_tail xdut.xota_stage xdut.xota_mirror
+save in vdd outp outn xdut.s1 xdut.s2 xdut.xota.tail xdut.xota.stage xdut.xota.mirror
 tran 2p 400n 0 2p
 let pin = v(in)
 let detected = v(outp) - v(outn)
@@ -30,13 +30,13 @@ let window_to = 400n
 print amp_pin out_avg
 print error_pct
 
-* headroom over the same window, on the macro's flat net names
+* headroom over the same window
 let hold_a = v(xdut.s1)
 let hold_b = v(xdut.s2)
 let supply = v(vdd)
-let pair_tail = v(xdut.xota_tail)
-let pair_stage = v(xdut.xota_stage)
-let pair_mirror = v(xdut.xota_mirror)
+let pair_tail = v(xdut.xota.tail)
+let pair_stage = v(xdut.xota.stage)
+let pair_mirror = v(xdut.xota.mirror)
 .endc
 .include benches/measure/headroom.inc
 .control

@@ -409,10 +409,12 @@ fs_hot.
 With wide high the replica's width ratio is 5, and the detected value falls
 by the replica's offset per decade times log10(0.5) at every amplitude. The
 ratio was taken from the model's own fits in the wide mode before the
-rectifier was redrawn (runs/wide_ratio.md): the neighbouring whole-finger
+rectifier was redrawn (runs/wide_ratio.md, fits on the leaves' schematics):
+the neighbouring whole-finger
 ratios, 4 and 6.7, put 425 mV at fast or 120 mV at fast outside 1 dB. The
-table below compares the two modes. The ranges come from ``make model-sweep``
-(runs/model_sweep.md), the offset sigma from ``make mismatch``
+table below compares the two modes. The ranges are the lower ends, up to
+600 mV, of the model curve of ``make model-sweep`` (runs/model_sweep.md,
+the model fitted on the extracted cells), the offset sigma from ``make mismatch``
 (runs/mismatch.md, commit e97ffff), and the other figures from ``signoff run
 signoff/peaksense.toml --release`` at commit b63decb, on the macro's
 extraction.
@@ -420,7 +422,7 @@ extraction.
 ========================================================  ========================  ==========================
 Figure                                                    Normal mode               Wide mode
 ========================================================  ========================  ==========================
-Within 1 dB at tt, slow and fast, up to 600 mV (mV)       171, 144, 196             92, 74, 106
+Within 1 dB at tt, slow, fast, model curve (mV)           171, 144, 196             92, 74, 106
 Error at 200 mV at tt, slow, fast, ff_passives_high (%)   7.83, 4.31, 11.77, 11.84  -6.80, -7.92, -5.35, -4.93
 Error at 400 mV, worst corner (%)                         -2.73 (slow)              -9.30 (fast)
 Supply current at tt, 400 mV (uA)                         32.60                     32.60
@@ -454,7 +456,7 @@ runs/wide_headroom/ and the failure note Rectifier tails short of headroom
 at the wide mode's low end.
 
 At the seven crossings (``make crossings-wide``, runs/crossings_wide.md,
-commit 22b9cac) the wide mode reads -9.38% to +7.28% from 120 to 600 mV
+commit 22b9cac, on the macro's extraction) the wide mode reads -9.38% to +7.28% from 120 to 600 mV
 except at fs_hot and 120 mV, +16.80%, where the OTA input pair leaves
 saturation as well. The phase margin is 69.9 degrees or more, and supply
 rejection in the normal mode is 46.6 dB or more at 1 and 5 MHz.

@@ -490,9 +490,9 @@ work.
        taken 400 mV to -11.1% at tt and -11.8% at fast.
      - wide_error and wide_200mv miss
      - The ratio was taken from the offset per decade and checked with the
-       model's fits in the wide mode: W1/W2 = 5, within 1 dB from 75 to
-       104 mV up to 600 mV and -9.2% at worst on the model curve
-       (runs/wide_ratio.md).
+       model's fits in the wide mode on the leaves' schematics: W1/W2 = 5,
+       within 1 dB from 75 to 104 mV up to 600 mV and -9.2% at worst on the
+       model curve (runs/wide_ratio.md, commit a46bd98).
      - Rows wide_error and wide_200mv at every corner; the model sweep in
        the wide mode.
    * - R44

@@ -37,9 +37,6 @@ for name in $names_to_run; do
       { echo "FAIL $name does not apply"; status=1; continue; }
   fi
 
-  # The schematic keeps the OTA's hierarchy, so the copy's bench probes
-  # xdut.xota.tail where the macro's flat extraction names xdut.xota_tail.
-  sed -i 's/xdut\.xota_/xdut.xota./g' "$copy/benches/detect.sp"
   (cd "$copy" && make -s netlist > netlist.log 2>&1 &&
     signoff sim signoff/peaksense.toml detect --schematic \
       --corner tt,slow,fast,ff_passives_high --at amp=0.12,0.2,0.6 \

@@ -24,7 +24,8 @@ amount: at slow the tails need 93 mV more at 120 mV, while the OTA tail keeps
 124 mV at 600 mV, only 74 mV above its own 50 mV margin.
 
 **Attempts.** Three changes were run on the schematic at the four corners
-(``sh runs/wide_headroom.sh``, one record each in runs/wide_headroom/). The OTA's load mirror
+(``sh runs/wide_headroom.sh``, one record each in runs/wide_headroom/, on the
+leaves' schematics). The OTA's load mirror
 and second stage at half their current density raise the pair's margin by
 31 to 41 mV and leave the tails as they are. The VB generator at a quarter
 of its W/L raises the tails by 5 to 18 mV, short of the 63 to 93 mV needed.
@@ -36,8 +37,8 @@ to 27.0 mV at slow, and the normal mode's headroom row falls from 71.6 to
 **Outcome.** The row stands in signoff/pending with its best figure, out of
 reach with this rectifier, because one bias level cannot serve both ends of a
 120 to 600 mV range at slow. The detection error itself holds at 120 mV at
-every corner (-2.9 to +6.4%). In a one-off DC sweep of one tail at its bias
-(not kept), BSIM's vdsat read 62 to 95 mV at tt, slow and fast, and the
+every corner (-2.9 to +6.4%). In a one-off DC sweep of one schematic tail
+device at its bias (not kept), BSIM's vdsat read 62 to 95 mV at tt, slow and fast, and the
 current at 0.15 V was 2.5 to 2.8% below its value at 0.3 V. A later design could move the tails' drains up in the wide mode alone,
 or give the OTA a lower-threshold tail, and the row would then say whether
 either works.

@@ -20,8 +20,9 @@ Semiconductors, 2006), section 2, Detection principle.
 A second mode serves weak signals. While the wide pin is high, two more
 fingers join M2, which halves the width ratio to 5 and lowers the output by
 the replica's offset per decade times log10(0.5), 28 mV at tt, at every
-amplitude. The range within 1 dB then reaches down to 74 to 106 mV at tt,
-slow and fast, against 144 to 196 mV in the normal mode (section 2.1).
+amplitude. On the model curve, the range within 1 dB then reaches down to
+74 to 106 mV at tt, slow and fast, against 144 to 196 mV in the normal mode
+(section 2.1).
 
 ## 1. Block diagram
 
@@ -94,13 +95,15 @@ reads -4.93 to -7.92% at 200 mV.
 ### 2.1 Wide-range mode
 
 The normal mode keeps every row of the specification, and the wide mode has
-rows of the project's own. The table below compares the modes. Ranges come
-from `make model-sweep` (runs/model_sweep.md), the offset from `make
-mismatch` (commit e97ffff), and the rest from the release run above.
+rows of the project's own. The table below compares the modes. Ranges are
+the lower ends, up to 600 mV, of the model curve of `make model-sweep`
+(runs/model_sweep.md, the model fitted on the extracted cells), the offset
+comes from `make mismatch` (commit e97ffff, extracted macro), and the rest
+from the release run above.
 
 | Figure                                           | Normal mode     | Wide mode          |
 |--------------------------------------------------|-----------------|--------------------|
-| Within 1 dB at tt, slow, fast, up to 600 mV (mV) | 171, 144, 196   | 92, 74, 106        |
+| Within 1 dB at tt, slow, fast, model curve (mV)  | 171, 144, 196   | 92, 74, 106        |
 | Error at 200 mV, worst corner (%)                | 11.84           | -7.92              |
 | Error at 120, 400 and 600 mV, worst corner (%)   | not a row       | -9.30 to +6.44     |
 | Least headroom at 120 and 200 mV (mV)            | not a row       | -43.4, not met     |
