@@ -9,8 +9,8 @@ Planted faults stopped applying after the rectifier changed
 tests/faults/replica_tail_doubled.patch no longer applied to
 cells/rectifier.sch, and tests/faults/replica_width.patch no longer applied
 to layout/rectifier.tcl (``git apply --check`` and ``patch -p1 --dry-run``
-at commit a46bd98 and after the layout merge). signoff would have reported
-both faults as failed to plant rather than caught.
+at commit a46bd98 and after the layout merge), and a fault whose patch does
+not apply cannot be caught.
 
 **Cause.** A fault patch carries the lines round its change as context. The
 first hunk leaned on the text beside M2, which had been reworded, and the
