@@ -21,14 +21,14 @@ diode of the old shared well to vdd), with it (commit a416487), and with the
 metal4 supply straps (commit df846e0). The table below gives the rejection in
 dB.
 
-================  ============  ==============  =========  ============  ==============  =========
-Corner            1 MHz before  1 MHz, a416487  1 MHz now  5 MHz before  5 MHz, a416487  5 MHz now
-================  ============  ==============  =========  ============  ==============  =========
-tt                39.6          50.6            50.5       20.5          53.8            52.7
-slow              40.0          49.4            49.3       21.4          49.8            49.3
-fast              39.1          51.1            50.9       19.4          50.0            50.0
-ff_passives_high  38.6          50.0            49.8       21.0          56.7            55.2
-================  ============  ==============  =========  ============  ==============  =========
+================  ============  ==============  ==============  ============  ==============  ==============
+Corner            1 MHz before  1 MHz, a416487  1 MHz, df846e0  5 MHz before  5 MHz, a416487  5 MHz, df846e0
+================  ============  ==============  ==============  ============  ==============  ==============
+tt                39.6          50.6            50.5            20.5          53.8            52.7
+slow              40.0          49.4            49.3            21.4          49.8            49.3
+fast              39.1          51.1            50.9            19.4          50.0            50.0
+ff_passives_high  38.6          50.0            49.8            21.0          56.7            55.2
+================  ============  ==============  ==============  ============  ==============  ==============
 
 The straps moved the vdd to OUTN coupling from 1.35 to 0.98 fF, and the
 5 MHz figure follows it. The couplings from vdd to S1, S2 and VO stayed at

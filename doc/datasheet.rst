@@ -38,7 +38,8 @@ Supply ripple is kept off the hold nodes and VDC. A filtered copy of vdd,
 quiet (205 kohm into 4.7 pF, no DC current), holds the OTA input pair's
 n-well and the gates of two native cascodes on the followers' drains, and
 each follower sits in a deep n-well pocket tied to its own output. 20 mV on
-vdd at 1 or 5 MHz reaches OUTP - OUTN at least 49 dB down at every corner.
+vdd at 1 or 5 MHz reaches OUTP - OUTN at least 46.4 dB down at every corner
+(section 4.1).
 
 The block diagram below shows the four cells. Every cell is drawn in Magic,
 and so is the macro that places them and wires them together. Every figure
@@ -113,9 +114,14 @@ Reference current       2 uA into ibias
 Source                  50 ohm behind the receiver's 2 pF coupling capacitor
 Tone at the pin         300 to 500 mV, 100 MHz to 5 GHz
 Load on each output     0.5 pF MIM sampling capacitor through an nfet_01v8
-                        switch (W/L = 1/0.15)
+                        switch (W/L = 1/0.15), held on
 Enable                  1 ns edge through 1 kohm
 ======================  ===================================================
+
+The sampling capacitor must not be reset between samples. Reset to either
+rail at a 20 MHz sampling clock, it reads far below A. The tone must be kept
+off the pin while en is low and while the supply ramps up, because M1's
+gate-to-drain voltage then exceeds the 1.8 V devices' rating.
 
 Each row is judged at the corners below. ff_passives_high is the project's
 own, where the hold node's final approach is slowest.

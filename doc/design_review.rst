@@ -30,8 +30,8 @@ simulates the macro's extraction. R26 came with the supply-rejection work.
 A review of the drawn macro found R27 to R30, and a review of the work
 planned for them found R31 to R35, before that work was done. A review of
 the supply-rejection and integration landing found R36 to R42, and a review
-of the wide-range mode as planned found R43 to R46. R42 is left to later
-work.
+of the wide-range mode as planned found R43 to R46, and a reading of the
+datasheet found R47. R42 is left to later work.
 
 .. list-table::
    :header-rows: 1
@@ -526,3 +526,10 @@ work.
        judged on 200 fixed-seed samples at tt in each mode
        (``make mismatch``, runs/mismatch.md).
      - runs/mismatch.md.
+   * - R47
+     - The datasheet gave 49 dB of supply rejection, against 46.4 dB in
+       section 4.1, and omitted the held-on sampling switch and the tone's
+       limit while disabled or powering up.
+     - Misleads a user
+     - Sections 1 and 3 corrected.
+     - Datasheet; README.
