@@ -39,7 +39,7 @@ quiet (205 kohm into 4.7 pF, no DC current), holds the OTA input pair's
 n-well and the gates of two native cascodes on the followers' drains, and
 each follower sits in a deep n-well pocket tied to its own output. 20 mV on
 vdd at 1 or 5 MHz reaches OUTP - OUTN at least 46.4 dB down at every corner
-(section 4.1).
+in the normal mode (section 4.1).
 
 The block diagram below shows the four cells. Every cell is drawn in Magic,
 and so is the macro that places them and wires them together. Every figure

@@ -173,12 +173,9 @@ two-section RC low-pass. The macro is 194.3 x 134.0 um, with vdd and vss as
 full-height metal4 straps at its edges, and the datasheet gives every pin's
 position.
 
-Each output drives the ADC's 0.5 pF sampling capacitor through an nfet_01v8
-switch (W/L = 1/0.15), held on. The sampling capacitor must not be reset
-between samples. Reset to either rail at a 20 MHz sampling clock, it reads
-far below A. The tone must be kept off the pin while en is low and while the
-supply ramps up, because M1's gate-to-drain voltage then exceeds the 1.8 V
-devices' rating.
+The sampling capacitors on the outputs must not be reset between samples,
+and the tone must be kept off the pin while en is low and while the supply
+ramps up. The datasheet's operating conditions, section 3, give the reasons.
 
 ## 5. Repository
 
